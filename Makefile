@@ -1,0 +1,63 @@
+# ==============================================================================
+# Makefile  Simulation, tests and sign-off of ccf_pa
+# ==============================================================================
+
+CONFIG  := signoff/ccf_pa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+PACKAGES := numpy scipy matplotlib scikit-rf pytest
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: sim check deps test signoff pending waveforms cpu clean
+
+# ------------------------------------------------------------------------------
+# Carrier at typical
+# ------------------------------------------------------------------------------
+
+sim: $(VENV)/.done
+	signoff sim $(CONFIG) carrier --corner tt --at freq=2.4e9 --samples 0 \
+	  | tr ',' '\n' | grep -E 'pout_dbm|gain_db|pae_pct|pdc_mw|compression_db'
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+check: deps test signoff pending
+
+deps: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+test: $(VENV)/.done
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole; the last line of each is its verdict.
+signoff: $(VENV)/.done
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+
+waveforms: $(VENV)/.done
+	for freq in 2.1e9 2.4e9 2.7e9; do \
+	  signoff sim $(CONFIG) carrier --corner tt --at freq=$$freq --samples 0 > /dev/null || exit 1; \
+	  mkdir -p build/waveforms/$$freq; \
+	  cp build/signoff/ccf_pa.sim.carrier/spec/carrier/tt_freq_*/carrier*.* build/waveforms/$$freq/; \
+	done
+	$(PYTHON) scripts/drain_waveforms.py build/waveforms doc
+
+cpu: $(VENV)/.done
+	$(PYTHON) scripts/cpu_table.py $(CONFIG) doc/cpu_time.rst
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+stability: whole PA two-port and power-stage gate admittance at quiescent bias
+* ==============================================================================
+* stability.sp  Rollett K, Delta and gate conductance, 0.1 to 8 GHz
+* ==============================================================================
+
+.include ../circuits/ccf_pa.spice
+.include ../circuits/bias.spice
+.include ../circuits/driver.spice
+.include ../circuits/interstage.spice
+.include ../circuits/power_stage.spice
+.include ../circuits/output_network.spice
+.include ../circuits/coil.spice
+
+* device under test between two 50 ohm ports
+xdut    RFIN RFOUT EN VDD VDD_PA 0 ccf_pa
+vport1  RFIN 0 dc 0 ac 1 portnum 1 z0 50
+vport2  RFOUT 0 dc 0 ac 1 portnum 2 z0 50
+
+* supplies, VDD_PA through the package lead
+vdd     VDD 0 {vdd}
+vpa     VPA 0 {vdd_pa}
+llead   VPA LEAD 1n
+rlead   LEAD VDD_PA 0.1
+ven     ENSRC 0 {vdd}
+ren     ENSRC EN 100
+
+* gate-admittance fixture
+* A second power stage with its own output network and load, biased from
+* the amplifier's VG, driven at its gate against VG.
+xgps    GFIX DFIX xdut.vg 0 power_stage
+xgon    DFIX OFIX VDD_PA 0 output_network
+rgload  OFIX 0 50
+vgate   GFIX xdut.vg dc 0 ac 0
+
+.options num_threads=1
+
+.control
+op
+let vg_v = v(xdut.vg)
+echo "vg_v = $&vg_v" > stability.txt
+
+sp dec 40 1e8 8e9
+set wr_singlescale
+set wr_vecnames
+wrdata stability_s.dat S_1_1 S_1_2 S_2_1 S_2_2
+
+alter vport1 acmag = 0
+alter vport2 acmag = 0
+alter vgate acmag = 1
+ac dec 40 1e8 8e9
+let y_gate = -i(vgate)
+wrdata stability_y.dat y_gate
+.endc
+.end

@@ -1,0 +1,14 @@
+# ==============================================================================
+# stability_post.py  Prints the stability testbench figures
+# ==============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from ccf_pa import stability  # noqa: E402
+
+folder = os.environ.get("SIGNOFF_DIR", ".")
+for name, value in stability.main(folder).items():
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# startup_post.py  Figures of the startup bench
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from ccf_pa.startup import (IDLE_WINDOW_A, StartupError, crossing_time,  # noqa: E402
+                            final_value, on_time_ns, read_traces, rms_dbm, window_mean)
+
+
+def ramp_settling_ns(run):
+    # Settled before the ramp ended prints 0. The ramp ends when both supplies
+    # are at their final value.
+    t = run["time"]
+    ramp_end = max(crossing_time(t, run[name], (1 - 1e-4) * run[name][-1])
+                   for name in ("v(vdd)", "v(vpas)"))
+    return max(0.0, on_time_ns(t, run["i(vipa)"], ramp_end, IDLE_WINDOW_A))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    step = read_traces(folder / "startup.dat",
+                       ["v(en)", "i(vipa)", "i(vdd)", "v(rfout)", "v(xdut.vg)", "v(xdut.vbd)"])
+    ramp_1us = read_traces(folder / "powerup_1us.dat", ["v(vdd)", "v(vpas)", "i(vipa)"])
+    ramp_100us = read_traces(folder / "powerup_100us.dat", ["v(vdd)", "v(vpas)", "i(vipa)"])
+
+    # enable step
+    t = step["time"]
+    idle = step["i(vipa)"]
+    edge = crossing_time(t, step["v(en)"], 0.5 * step["v(en)"][-1])
+    on_ns = on_time_ns(t, idle, edge, IDLE_WINDOW_A, name="i(vipa)")
+
+    # sleep before the edge
+    supply = step["i(vipa)"] - step["i(vdd)"]
+    sleep = window_mean(t, supply, 0.1 * edge, 0.9 * edge)
+
+    figures = {
+        "on_ns": on_ns,
+        "idle_ma": final_value(t, idle) * 1e3,
+        "sleep_ua": sleep * 1e6,
+        "rfout_idle_dbm": rms_dbm(t, step["v(rfout)"], name="v(rfout)"),
+        "vg_v": step["v(xdut.vg)"][-1],
+        "vbd_v": step["v(xdut.vbd)"][-1],
+        "powerup_1us_ns": ramp_settling_ns(ramp_1us),
+        "powerup_100us_ns": ramp_settling_ns(ramp_100us),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except StartupError as error:
+        sys.exit(f"startup_post: {error}")
