@@ -45,8 +45,10 @@ xdut RFIN RFOUT EN VDD VDD_PA 0 ccf_pa
 .control
 set wr_singlescale
 set wr_vecnames
+save v(en) v(vdd) v(vpas) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd)
 
-* enable step, 2 us after the edge; the 50 ps step resolves an oscillation up to 10 GHz
+* enable step
+* The 50 ps step keeps an oscillation up to 10 GHz visible in v(rfout).
 tran 50p 2.1u
 wrdata startup.dat v(en) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd)
 

@@ -14,11 +14,10 @@ from ccf_pa.startup import (IDLE_WINDOW_A, StartupError, crossing_time,  # noqa:
 
 
 def ramp_settling_ns(run):
-    # Settled before the ramp ended prints 0. The ramp ends when both supplies
-    # are at their final value.
+    # The ramp ends when both supplies reach their final value. A current
+    # settled before then prints 0.
     t = run["time"]
-    ramp_end = max(crossing_time(t, run[name], (1 - 1e-4) * run[name][-1])
-                   for name in ("v(vdd)", "v(vpas)"))
+    ramp_end = max(crossing_time(t, run[name], run[name][-1]) for name in ("v(vdd)", "v(vpas)"))
     return max(0.0, on_time_ns(t, run["i(vipa)"], ramp_end, IDLE_WINDOW_A))
 
 

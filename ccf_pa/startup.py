@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-# A bias that never started leaves leakage (nA to uA) in the power stage, and
-# a broken mirror leaves several times the designed 4 mA. Every corner and
-# mismatch sample of a working bias lies within 3 to 6 mA, so a final value
-# outside this window means the bias did not start.
+# Window for the final power-stage idle current. A working bias gave 2.6 to
+# 5.6 mA in the startup bench over the four corners and the slow_cold mismatch
+# samples. A core that never started leaves only leakage (below 10 uA), and a
+# runaway mirror several times the design, so a final value outside the window
+# counts as a bias that did not start.
 IDLE_WINDOW_A = (1.0e-3, 12.0e-3)
 
 # RMS below this is solver residue, not output. It keeps a silent output a number.
