@@ -25,11 +25,12 @@ ven     ENSRC 0 {vdd}
 ren     ENSRC EN 100
 
 * gate-admittance fixture
-* A second power stage with its own output network and load, biased from
-* the amplifier's VG, driven at its gate against VG.
+* A second power stage with its own output network, load and drain supply,
+* biased from the amplifier's VG, driven at its gate against VG.
 xgps    GFIX DFIX xdut.vg 0 power_stage
-xgon    DFIX OFIX VDD_PA 0 output_network
+xgon    DFIX OFIX PAFIX 0 output_network
 rgload  OFIX 0 50
+vpafix  PAFIX 0 {vdd_pa}
 vgate   GFIX xdut.vg dc 0 ac 0
 
 .options num_threads=1

@@ -5,19 +5,21 @@
 .subckt output_network D RFOUT VDD_PA VSS
 
 * drain feed, parallel resonance with Cds at 2f0
-xld   VDD_PA D      coil l=2.34n                                           $ resonates 0.47 pF at 4.8 GHz
+xld   VDD_PA D      coil l=2.45n                                           $ resonates 0.46 pF with its wiring
 xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=22        $ 40 pF bypass
 
 * series resonance at 2f0
-xl2   D      N2     coil l=3.34n
-xc2   N2     VSS    sky130_fd_pr__cap_mim_m3_1 w=12.7  l=12.7              $ 0.33 pF, 0.7 Cds
+xl2   D      N2     coil l=1.85n
+xc2   N2     VSS    sky130_fd_pr__cap_mim_m3_1 w=17.07 l=17.07             $ 0.59 pF, 1.24 Cds
 
 * match to 50 ohm, series coil first
-* The drain sees about 38 ohm at 2.4 GHz. This load line gives up a little
-* output power for drain efficiency.
-xls   D      M      coil l=2.0n
-xcp   M      VSS    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03             $ 0.25 pF
-xcb   M      RFOUT  sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35             $ 1.3 pF, DC block and match
+* The series L-C at the output replaces a plain DC block. Its reactance falls
+* with frequency and cancels most of the tank's susceptance slope, so the
+* drain sees 41 to 46 ohm with abs(gamma) below 0.2 from 2.1 to 2.7 GHz.
+xls   D      M      coil l=0.8n
+xcp   M      VSS    sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95             $ 0.34 pF
+xcb   M      NB     sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34             $ 1.2 pF, DC block
+xlb   NB     RFOUT  coil l=2.38n
 
 * supply-lead damping
 * The 1 nH package lead rings against the bypass. 2 ohm in series with
