@@ -16,8 +16,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 # ------------------------------------------------------------------------------
 
 sim: $(VENV)/.done
-	signoff sim $(CONFIG) carrier --corner tt --at freq=2.4e9 --samples 0 \
-	  | tr ',' '\n' | grep -E 'pout_dbm|gain_db|pae_pct|pdc_mw|compression_db'
+	signoff sim $(CONFIG) carrier --corner tt --at freq=2.4e9 --at pin_dbm=0 \
+	  --samples 0 --out build/sim | head -n 1 | tr ',' '\n' \
+	  | grep -E 'pout_dbm|gain_db|pae_pct|pdc_mw|compression_db'
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -48,11 +49,13 @@ pending:
 # Datasheet figures
 # ------------------------------------------------------------------------------
 
+# One carrier run at each end and the centre of the band, each in its own folder
 waveforms: $(VENV)/.done
 	for freq in 2.1e9 2.4e9 2.7e9; do \
-	  signoff sim $(CONFIG) carrier --corner tt --at freq=$$freq --samples 0 > /dev/null || exit 1; \
+	  signoff sim $(CONFIG) carrier --corner tt --at freq=$$freq --at pin_dbm=0 \
+	    --samples 0 --out build/waveforms/run_$$freq > /dev/null || exit 1; \
 	  mkdir -p build/waveforms/$$freq; \
-	  cp build/signoff/ccf_pa.sim.carrier/spec/carrier/tt_freq_*/carrier*.* build/waveforms/$$freq/; \
+	  cp build/waveforms/run_$$freq/spec/carrier/tt_*/carrier*.* build/waveforms/$$freq/; \
 	done
 	$(PYTHON) scripts/drain_waveforms.py build/waveforms doc
 

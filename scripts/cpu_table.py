@@ -22,11 +22,15 @@ def cpu_seconds(command, folder):
 def main(config, out):
     rows = []
     for bench in BENCHES:
-        subprocess.run(["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0",
-                        "--at", "freq=2.4e9"] if bench == "carrier" else
-                       ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0"],
-                       check=True, stdout=subprocess.DEVNULL)
-        decks = sorted(glob.glob(f"build/signoff/ccf_pa.sim.{bench}/spec/{bench}/tt*/run.sp"))
+        runs = f"build/cpu/{bench}"
+        command = ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0",
+                   "--out", runs]
+        if bench == "carrier":
+            command += ["--at", "freq=2.4e9", "--at", "pin_dbm=0"]
+        elif bench == "network":
+            command += ["--at", "freq=2.4e9"]
+        subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
+        decks = sorted(glob.glob(f"{runs}/spec/{bench}/tt*/run.sp"))
         if not decks:
             raise SystemExit(f"no run of bench {bench} was found")
         folder = os.path.dirname(decks[0])
