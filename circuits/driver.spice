@@ -18,7 +18,7 @@ xrf   DRV  NF   VSS sky130_fd_pr__res_high_po  w=2.85 l=2.3                     
 xcf   NF   NG       sky130_fd_pr__cap_mim_m3_1 w=35   l=35   m=2                                $ 4.9 pF DC block
 
 * driver device
-xm1   DRV  NG VSS VSS sky130_fd_pr__nfet_01v8  w=5    l=0.15 ad=1.45 as=1.45 pd=0.58 ps=0.58 m=100 $ 500 um, 7 mA idle, class AB
+xm1   DRV  NG VSS VSS sky130_fd_pr__nfet_01v8  w=5    l=0.15 ad=1.45 as=1.45 pd=0.58 ps=0.58 m=100 $ 500 um, 8 mA idle, class AB
 
 * dropped drain supply
 * The drop sets the drain near 1.0 to 1.1 V at full drive, so the knee rather

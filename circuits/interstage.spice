@@ -5,7 +5,9 @@
 .subckt interstage DRV G VDRV VSS
 
 * driver drain feed
-xlf   VDRV DRV  coil l=7n                                                  $ resonates the driver output and xcd
+* The feed is larger than the one that resonates DRV in band. It lowers the
+* DRV swing at the fast corner, where the driver has gain to spare.
+xlf   VDRV DRV  coil l=10n                                                 $ driver output and xcd, tuned below band
 xcd   DRV  VSS  sky130_fd_pr__cap_mim_m3_1 w=22   l=22                     $ 0.98 pF, lowers the 2f0 swing at DRV
 
 * series C, shunt L at the gate
