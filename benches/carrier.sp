@@ -45,8 +45,11 @@ ren     ENSRC EN 100
 * drain-capacitance fixture
 * A second power_stage at the same bias, its drain on an AC source, gives
 * the device's drain admittance at the operating point for de-embedding.
-xcds    GCDS DCDS xdut.vg 0 power_stage
-vcds    DCDS 0 dc {vdd_pa} ac 1
+* Its bias comes through an RC so that no signal of the amplifier reaches it.
+xcds    GCDS DCDS VGCDS 0 power_stage
+rcds    xdut.vg VGCDS 100k
+ccds    VGCDS 0 100p
+vcds    DCDS 0 dc {vdd_pa} ac 0
 .probe  i(xcds,2)
 
 .options num_threads=1
@@ -59,16 +62,20 @@ echo "idle_pa_ma = $&idle_pa_ma" > carrier_op.txt
 echo "idle_vdd_ma = $&idle_vdd_ma" >> carrier_op.txt
 
 ac lin 1 $&freq $&freq
-let y_cds  = xcds:d#branch
-let cds_pf = imag(y_cds)/(2*pi*$&freq)*1e12
 let s21    = 2*v(rfout)
 let gain_ss_db = db(s21)
+echo "gain_ss_db = $&gain_ss_db" >> carrier_op.txt
+
+alter vsrc acmag = 0
+alter vcds acmag = 1
+ac lin 1 $&freq $&freq
+let y_cds  = xcds:d#branch
+let cds_pf = imag(y_cds)/(2*pi*$&freq)*1e12
 echo "freq = $&freq" >> carrier_op.txt
 echo "pin_dbm = $&pin_dbm" >> carrier_op.txt
 echo "vdd = $&vdd_level" >> carrier_op.txt
 echo "vdd_pa = $&vdd_pa_level" >> carrier_op.txt
 echo "cds_pf = $&cds_pf" >> carrier_op.txt
-echo "gain_ss_db = $&gain_ss_db" >> carrier_op.txt
 
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
