@@ -42,12 +42,12 @@ xmng  VG  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.2
 xmnd  VBD ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=0.58 ps=0.58               $ driver gate to VSS
 
 * power-stage gate bias
-xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=28 mult=28 $ 150 uA for 7.8 mA idle at tt
+xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=38 mult=38 $ 10.2 mA idle at tt, 11.3 mA at fast_cold
 xmrg  VG  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=3.9   as=3.9   pd=0.78 ps=0.78 m=2  mult=2  $ two fingers of the power device, 1:40
 xcg   VG  VSS             sky130_fd_pr__cap_mim_m3_1 w=35   l=35                                                   $ 2.5 pF, 27 ohm at 2.4 GHz, small against Rg
 
 * driver gate bias
-xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=10 mult=10 $ 54 uA for about 8 mA in the driver at tt
+xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=30 mult=30 $ about 16 mA in the driver at tt
 xmrd  VBD VBD VSS VSS sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=0.58 ps=0.58               $ one finger of the driver device
 xcd   VBD VSS             sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                                   $ 0.8 pF, the driver's gate resistor blocks RF
 .ends bias

@@ -5,15 +5,21 @@
 .subckt interstage DRV G VDRV VSS
 
 * driver drain feed
-* The feed is larger than the one that resonates DRV in band. It lowers the
-* DRV swing at the fast corner, where the driver has gain to spare.
-xlf   VDRV DRV  coil l=10n                                                 $ driver output and xcd, tuned below band
-xcd   DRV  VSS  sky130_fd_pr__cap_mim_m3_1 w=22   l=22                     $ 0.98 pF, lowers the 2f0 swing at DRV
+* DRV carries no added capacitance, so no driver current is spent charging it
+* and the upper band gets more gate drive. The coil's model puts its 2.4 GHz
+* ESR (36 ohm) in the DC path as well, and that is part of the drain drop. A
+* coil with less DC resistance needs the difference added to xrd in the
+* driver, or the driver's peak Vds at fast_cold rises.
+xlf   VDRV DRV  coil l=24n                                                 $ near a choke in band
 
 * series C, shunt L at the gate
 * xlg over-resonates the gate capacitance so that xcs brings the gate's
-* 150 ohm down to the driver's load line. Both are kept small for the loss.
+* 150 ohm down to the driver's load line. A smaller xlg lowers Rollett K at
+* fast_cold near 2 GHz.
+* xcgb is in series with xlg and makes the branch steeper with frequency,
+* which over-resonates the gate at 2.1 GHz. At 19.8 pF its share is half of
+* what 9.9 pF gave.
 xcs   DRV  G    sky130_fd_pr__cap_mim_m3_1 w=30   l=30                     $ 1.82 pF, also the DC block
-xlg   G    NB   coil l=2.4n
-xcgb  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=35   l=35   m=4               $ 9.9 pF, AC ground for xlg
+xlg   G    NB   coil l=2.55n
+xcgb  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=35   l=35   m=8               $ 19.8 pF, AC ground for xlg
 .ends interstage
