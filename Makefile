@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check deps test signoff pending waveforms cpu clean
+.PHONY: sim check deps test signoff pending waveforms cpu tables clean
 
 # ------------------------------------------------------------------------------
 # Carrier at typical
@@ -58,6 +58,10 @@ waveforms: $(VENV)/.done
 	  cp build/waveforms/run_$$freq/spec/carrier/tt_*/carrier*.* build/waveforms/$$freq/; \
 	done
 	$(PYTHON) scripts/drain_waveforms.py build/waveforms doc
+
+# Tables of the last whole sign-off run
+tables: $(VENV)/.done
+	$(PYTHON) scripts/datasheet_tables.py build/signoff/ccf_pa/spec doc/tables
 
 cpu: $(VENV)/.done
 	$(PYTHON) scripts/cpu_table.py $(CONFIG) doc/cpu_time.rst

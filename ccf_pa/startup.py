@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-# Window for the final power-stage idle current. A working bias gave 2.6 to
-# 5.6 mA in the startup bench over the four corners and the slow_cold mismatch
-# samples. A core that never started leaves only leakage (below 10 uA), and a
-# runaway mirror several times the design, so a final value outside the window
-# counts as a bias that did not start.
+# Window for the final power-stage idle current, set around the first design's
+# idle of about 5 mA. A core that never started leaves only leakage (below
+# 10 uA), and a runaway mirror several times the design, so a final value
+# outside the window counts as a bias that did not start. The present design
+# idles at 6.8 to 11.3 mA over the four corners, close to the top of the
+# window at fast_cold.
 IDLE_WINDOW_A = (1.0e-3, 12.0e-3)
 
 # RMS below this is solver residue, not output. It keeps a silent output a number.
