@@ -11,8 +11,8 @@ import numpy as np
 # idle of about 5 mA. A core that never started leaves only leakage (below
 # 10 uA), and a runaway mirror several times the design, so a final value
 # outside the window counts as a bias that did not start. The present design
-# idles at 6.8 to 11.3 mA over the four corners, close to the top of the
-# window at fast_cold.
+# idles at 6.8 to 11.3 mA over the four corners (startup testbench,
+# schematic), close to the top of the window at fast_cold.
 IDLE_WINDOW_A = (1.0e-3, 12.0e-3)
 
 # RMS below this is solver residue, not output. It keeps a silent output a number.
