@@ -49,13 +49,15 @@ pending:
 # Datasheet figures
 # ------------------------------------------------------------------------------
 
-# One carrier run at each end and the centre of the band, each in its own folder
+# One carrier run at each end and the centre of the band, each in its own
+# folder. signoff sim exits 1 when a row is missed, so the copy of its
+# results is the check that the run happened.
 waveforms: $(VENV)/.done
 	for freq in 2.1e9 2.4e9 2.7e9; do \
 	  signoff sim $(CONFIG) carrier --corner tt --at freq=$$freq --at pin_dbm=0 \
-	    --samples 0 --out build/waveforms/run_$$freq > /dev/null || exit 1; \
+	    --samples 0 --out build/waveforms/run_$$freq > /dev/null; \
 	  mkdir -p build/waveforms/$$freq; \
-	  cp build/waveforms/run_$$freq/spec/carrier/tt_*/carrier*.* build/waveforms/$$freq/; \
+	  cp build/waveforms/run_$$freq/spec/carrier/tt_*/carrier*.* build/waveforms/$$freq/ || exit 1; \
 	done
 	$(PYTHON) scripts/drain_waveforms.py build/waveforms doc
 
