@@ -132,9 +132,9 @@ The driver's drain is a resonant node behind a class-AB current, so its
 swing is set by the drive, not by the knee. A diode-connected drain feed
 dropped 0.6 V at every corner (body effect), and a VDD-tracking driver bias
 lowered the drain DC by 0.12 V while the swing grew by 0.14 V. Both were
-removed. A 10 nH drain feed, tuned below the band, and more idle current
-behind the driver lowered the fast_cold peak from 2.42 to 2.31 V. The row
-stays open (datasheet, section 10).
+removed. A longer drain feed and more idle current behind the driver
+lowered the fast_cold peak from 2.42 to 2.30 V (carrier, schematic). The
+row stays open (datasheet, section 10).
 
 17. Power-up figure read as a unit error
 ----------------------------------------
@@ -153,3 +153,30 @@ amplifier reached the fixture, and the de-embedded Cds read 0.85 pF at
 2.0 GHz and 0.41 pF at 2.4 GHz at fast_cold. The fixture's bias now passes
 an RC filter, and the two AC analyses run one after the other, each with
 the other source set to zero. Cds then reads 0.61 and 0.53 pF.
+
+19. Gain peak below the band
+----------------------------
+
+A 39.6 pF AC ground under the gate coil, with 2.1 nH, raised the gain near
+2 GHz and put Rollett K at 0.99 at fast_cold. The AC ground is 19.8 pF and
+the gate coil 2.55 nH, with more driver idle current, which also raises K.
+
+20. Idle current outside the start-up window
+--------------------------------------------
+
+Three retunes with a larger power-stage mirror put the fast_cold idle at
+13.2 to 14.6 mA, outside the 1 to 12 mA window of the startup testbench,
+which would have read them as a bias that never started. The mirror was
+held at 38 units (11.3 mA at fast_cold).
+
+21. Driver drain level resting on the coil model
+------------------------------------------------
+
+The 24 nH drain feed of the driver carries 36 ohm of series resistance in
+the coil model, and the driver's drain level relies on it. With the feed's
+loss modelled as a parallel resistance of the same Q (no DC resistance),
+the driver peaked at 3.25 V at fast_cold, 2.7 GHz, where the product model
+gives 2.30 V. A 2 nH feed with the drop in the res_high_po removed the
+dependence (0.1 V) but cost Rollett K, PAE in mismatch or driver Vgd in
+every variant, so it was not taken. The item stays open in the pending
+list as coil_dc_resistance.

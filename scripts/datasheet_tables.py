@@ -48,7 +48,8 @@ def results_table(spec):
         about, limit, worst, unit, where, _, _, status = cells
         where = re.sub(r"freq=(\d+)\.0", lambda m: f"{float(m.group(1)) / 1e9:g} GHz", where)
         where = where.replace("pin_dbm=3", "+3 dBm")
-        rows.append([about, f"{limit} {unit}".strip(), worst or "-", where or "-", status])
+        row = [about, f"{limit} {unit}".strip(), worst or "-", where or "-", status]
+        rows.append([cell.replace("|", "\\|") for cell in row])
     out = [".. list-table::", "   :header-rows: 1", "   :widths: 40 12 9 20 19", "",
            "   * - Row", "     - Limit", "     - Worst", "     - Where", "     - Status"]
     for row in rows:
