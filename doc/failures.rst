@@ -3,7 +3,8 @@ ccf_pa design failures
 ======================
 
 Each failure met while the first cut was built is listed with its cause and
-its fix. Figures are from schematic runs of the named testbench at tt.
+its fix. Every figure is from a schematic run of the testbench and corner
+that its entry names.
 
 1. Output network optimised with a free tank
 --------------------------------------------
@@ -51,7 +52,8 @@ settling time was raised to 100 periods.
 6. Bias core settling slowly
 ----------------------------
 
-The first constant-gm core settled with a 150 ns tail and 45% overshoot,
+The first constant-gm core settled with a 150 ns tail and 45% overshoot
+(startup testbench, tt),
 because large mirror units loaded its gate node PG. Smaller mirror units
 and a larger core current fixed it.
 
@@ -68,7 +70,7 @@ released only when the core node NA conducts and VG is within 0.08 to
 --------------------------------------------
 
 After the interstage gained a 9.9 pF capacitor at the gate coil, the
-enable time rose to 255 ns at tt and 423 ns at slow_cold. The replica-
+enable time of the startup testbench rose to 255 ns at tt and 423 ns at slow_cold. The replica-
 tracking sensor above and a stronger kick through the mirror brought the
 worst corner to about 110 ns.
 
@@ -99,7 +101,8 @@ compressed 3.6 dB at the rated drive. It grew to 300 um, and later to
 -----------------------------------------
 
 The real part of the admittance into the power-stage gate was negative from
-5.2 to 8 GHz (-38 mS at 8 GHz at tt), because the drain network is
+5.2 to 8 GHz (-38 mS at 8 GHz at tt, in an AC deck of the power stage
+with its output network), because the drain network is
 inductive between its 2f0 short and its pole near 9 GHz and Cgd turns that
 into negative input conductance. A series gate stopper fixes it. Rg alone
 would have to be near 25 ohm. The stopper is now 8.7 ohm, which also sets
@@ -115,8 +118,8 @@ from its simulated resistance.
 14. Input mismatch of the driver
 --------------------------------
 
-The 300 um driver's gate left the input at 64 - j62 ohm, which cost 1.2 to
-1.8 dB at the slow corners. A 4 nH series input coil resonates the gate.
+The 300 um driver's gate left the input at 64 - j62 ohm (carrier, tt),
+which cost 1.2 to 1.8 dB at the slow corners. A 4 nH series input coil resonates the gate.
 
 15. Stability fixture loading the supply
 ----------------------------------------
@@ -158,7 +161,7 @@ the other source set to zero. Cds then reads 0.61 and 0.53 pF.
 ----------------------------
 
 A 39.6 pF AC ground under the gate coil, with 2.1 nH, raised the gain near
-2 GHz and put Rollett K at 0.99 at fast_cold. The AC ground is 19.8 pF and
+2 GHz and put Rollett K at 0.99 at fast_cold (stability testbench). The AC ground is 19.8 pF and
 the gate coil 2.55 nH, with more driver idle current, which also raises K.
 
 20. Idle current outside the start-up window
@@ -176,7 +179,7 @@ The 24 nH drain feed of the driver carries 36 ohm of series resistance in
 the coil model, and the driver's drain level relies on it. With the feed's
 loss modelled as a parallel resistance of the same Q (no DC resistance),
 the driver peaked at 3.25 V at fast_cold, 2.7 GHz, where the product model
-gives 2.30 V. A 2 nH feed with the drop in the res_high_po removed the
+gives 2.30 V (carrier, in a test copy of the tree). A 2 nH feed with the drop in the res_high_po removed the
 dependence (0.1 V) but cost Rollett K, PAE in mismatch or driver Vgd in
 every variant, so it was not taken. The item stays open in the pending
 list as coil_dc_resistance.
