@@ -107,7 +107,8 @@ L2 = 1.85 nH and C2 = 0.59 pF (m = C2/Cds = 1.24). The match is a series
 0.8 nH coil from the drain, a shunt 0.34 pF capacitor, and a series
 1.2 pF and 2.38 nH section to RFOUT. The series L-C section falls in
 reactance with frequency and cancels most of the tank's susceptance slope,
-so abs(gamma) stays within 0.22 over the band at every corner.
+so abs(gamma) stays within 0.22 over the band at every corner (network
+testbench, run of section 4).
 
 The network testbench gives the loads seen by the intrinsic drain current,
 with the device's drain capacitance from its operating point across the
@@ -271,9 +272,11 @@ in the port from 65 nm at 30 GHz to SKY130 at 2.4 GHz.
 * The drain load is about 41 ohm, where the paper used 14.9 ohm, because
   the supply is higher and the target power lower.
 * Coils are lumped with Q = 10, far below the paper's transformer, so the
-  output network loses about 20% of the drain power.
+  output network loses about 20% of the drain power (a numerical model of
+  the network with the schematic's values, not a simulation of the PA).
 * A driver stage is added, because the power device's gate needs 1.2 to
-  1.5 V of swing that a 50 ohm source at 0 dBm cannot give.
+  1.5 V of swing (carrier, schematic, first cut) that a 50 ohm source at
+  0 dBm cannot give.
 * The paper's differential outlook is kept for later work.
 
 12. Testbenches and CPU time
