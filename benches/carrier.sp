@@ -19,6 +19,7 @@ carrier: whole PA, CW carrier at the rated drive
 .include ../circuits/ccf_pa.spice
 .include ../circuits/bias.spice
 .include ../circuits/driver.spice
+.include ../circuits/input_match.spice
 .include ../circuits/interstage.spice
 .include ../circuits/power_stage.spice
 .include ../circuits/output_network.spice
@@ -45,10 +46,9 @@ ren     ENSRC EN 100
 * drain-capacitance fixture
 * A second power_stage at the same bias, its drain on an AC source, gives
 * the device's drain admittance at the operating point for de-embedding.
-* Its bias comes through an RC so that no signal of the amplifier reaches it.
+* A buffer copies VG, because the fixture's own bias replica would load VG.
 xcds    GCDS DCDS VGCDS 0 power_stage
-rcds    xdut.vg VGCDS 100k
-ccds    VGCDS 0 100p
+ecds    VGCDS 0 xdut.vg 0 1
 vcds    DCDS 0 dc {vdd_pa} ac 0
 .probe  i(xcds,2)
 
@@ -80,6 +80,6 @@ echo "cds_pf = $&cds_pf" >> carrier_op.txt
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
-wrdata carrier.dat v(src) v(rfin) v(rfout) v(xdut.d) v(xdut.g) v(xdut.drv) v(xdut.xdrv.ng) i(vdd) i(vpa) l.xdut.xon.xld.l1#branch l.xdut.xon.xl2.l1#branch l.xdut.xon.xls.l1#branch
+wrdata carrier.dat v(src) v(rfin) v(rfout) v(xdut.d) v(xdut.g) v(xdut.drv) v(xdut.in) i(vdd) i(vpa) l.xdut.xon.xld.l0#branch l.xdut.xon.xl2.l0#branch l.xdut.xon.xls.l0#branch
 .endc
 .end

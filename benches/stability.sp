@@ -6,6 +6,7 @@ stability: whole PA two-port and power-stage gate admittance at quiescent bias
 .include ../circuits/ccf_pa.spice
 .include ../circuits/bias.spice
 .include ../circuits/driver.spice
+.include ../circuits/input_match.spice
 .include ../circuits/interstage.spice
 .include ../circuits/power_stage.spice
 .include ../circuits/output_network.spice
@@ -26,12 +27,14 @@ ren     ENSRC EN 100
 
 * gate-admittance fixture
 * A second power stage with its own output network, load and drain supply,
-* biased from the amplifier's VG, driven at its gate against VG.
-xgps    GFIX DFIX xdut.vg 0 power_stage
+* biased from a copy of the amplifier's VG (its own replica would load VG),
+* driven at its gate against that copy.
+egfix   VGFIX 0 xdut.vg 0 1
+xgps    GFIX DFIX VGFIX 0 power_stage
 xgon    DFIX OFIX PAFIX 0 output_network
 rgload  OFIX 0 50
 vpafix  PAFIX 0 {vdd_pa}
-vgate   GFIX xdut.vg dc 0 ac 0
+vgate   GFIX VGFIX dc 0 ac 0
 
 .options num_threads=1
 

@@ -6,6 +6,7 @@ ccf_pa startup bench
 .include ../circuits/ccf_pa.spice
 .include ../circuits/bias.spice
 .include ../circuits/driver.spice
+.include ../circuits/input_match.spice
 .include ../circuits/interstage.spice
 .include ../circuits/power_stage.spice
 .include ../circuits/output_network.spice

@@ -20,15 +20,15 @@ OUTPUT = "v(rfout)"
 DRAIN = "v(xdut.d)"
 GATE = "v(xdut.g)"
 DRIVER_DRAIN = "v(xdut.drv)"
-DRIVER_GATE = "v(xdut.xdrv.ng)"
+DRIVER_GATE = "v(xdut.in)"
 VDD_CURRENT = "i(vdd)"
 VDD_PA_CURRENT = "i(vpa)"
 
 # Currents of the coils that meet the drain node; their sum is the current
 # into the power_stage drain port, so no meter sits in the circuit.
-FEED_COIL = "l.xdut.xon.xld.l1#branch"
-TRAP_COIL = "l.xdut.xon.xl2.l1#branch"
-MATCH_COIL = "l.xdut.xon.xls.l1#branch"
+FEED_COIL = "l.xdut.xon.xld.l0#branch"
+TRAP_COIL = "l.xdut.xon.xl2.l0#branch"
+MATCH_COIL = "l.xdut.xon.xls.l0#branch"
 
 TRACES = [SOURCE, OUTPUT, DRAIN, GATE, DRIVER_DRAIN, DRIVER_GATE,
           VDD_CURRENT, VDD_PA_CURRENT, FEED_COIL, TRAP_COIL, MATCH_COIL]

@@ -15,39 +15,37 @@
 .subckt bias EN VDD VSS VG VBD
 
 * enable inverter
-xmip  ENB EN  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=0.58 ps=0.58               $ minimum, ENB drives gates only
-xmin  ENB EN  VSS VSS sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=0.58 ps=0.58               $ half the pfet for a mid-rail trip
+xmip  ENB EN  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ minimum, ENB drives gates only
+xmin  ENB EN  VSS VSS sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58               $ half the pfet for a mid-rail trip
 
 * constant-gm core
-xmp1  PG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=4  mult=4  $ 5 uA a unit keeps Vsg near 1.25 V at ss, -40 C
-xmp2  NA  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=4  mult=4  $ matches xmp1
-xmn1  NA  NA  VSS VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=4  mult=4  $ weak inversion, so the current is PTAT over Rs
-xmn2  PG  NA  NS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=16 mult=16 $ K = 4 against xmn1
-xrs   NS  VSS VSS     sky130_fd_pr__res_high_po    w=0.69 l=5.7                                                  $ 22 uA a branch at tt
+xmp1  PG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4  $ 5 uA a unit keeps Vsg near 1.25 V at ss, -40 C
+xmp2  NA  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4  $ matches xmp1
+xmn1  NA  NA  VSS VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4  $ weak inversion, so the current is PTAT over Rs
+xmn2  PG  NA  NS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ K = 4 against xmn1
+xrs   NS  VSS VSS     sky130_fd_pr__res_high_po_0p69 l=5.7                                                      $ 22 uA a branch at tt
 
 * start-up
 * The kick stays on until the core runs and VG is close to its final value.
 * Sensing VG alone fails on a slow supply ramp, where the kick can charge VG
 * while the core is still off.
-xmsu  X   ENB VDD VDD sky130_fd_pr__pfet_01v8      w=0.42 l=4    ad=0.12  as=0.12  pd=0.58 ps=0.58               $ 1.6 to 5 uA, lost to xmsd and xmsv once the core runs
-xmsd  X   NA  XS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=2  mult=2  $ conducts only once the core runs
-xmsv  XS  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=3.9   as=3.9   pd=0.78 ps=0.78               $ tracks xmrg, trips 0.08 to 0.21 V below the final VG
-xmse  X   ENB VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=0.58 ps=0.58               $ holds the kick off in sleep
-xmst  PG  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.5  ad=0.17  as=0.17  pd=0.58 ps=0.58               $ pulls PG to 0.17 to 0.35 V while X is high
+xmsu  X   ENB VDD VDD sky130_fd_pr__pfet_01v8      w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ 1.6 to 5 uA, lost to xmsd and xmsv once the core runs
+xmsd  X   NA  XS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  mult=2  $ conducts only once the core runs
+xmsv  XS  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58               $ tracks the power-stage replica, trips 0.08 to 0.21 V below the final VG
+xmse  X   ENB VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ holds the kick off in sleep
+xmst  PG  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.5  ad=0.174 as=0.174 pd=1.78 ps=1.78               $ pulls PG to 0.17 to 0.35 V while X is high
 
 * sleep clamps
-xmpe  PG  EN  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=0.58 ps=0.58               $ every mirror pfet off
-xmne  NA  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=0.58 ps=0.58               $ core held at zero current
-xmng  VG  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=0.58 ps=0.58               $ empties VG in under 100 ns
-xmnd  VBD ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=0.58 ps=0.58               $ driver gate to VSS
+xmpe  PG  EN  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ every mirror pfet off
+xmne  NA  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ core held at zero current
+xmng  VG  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ empties VG in under 100 ns
+xmnd  VBD ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ driver gate to VSS
 
 * power-stage gate bias
-xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=38 mult=38 $ 10.2 mA idle at tt, 11.3 mA at fast_cold
-xmrg  VG  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=3.9   as=3.9   pd=0.78 ps=0.78 m=2  mult=2  $ two fingers of the power device, 1:40
-xcg   VG  VSS             sky130_fd_pr__cap_mim_m3_1 w=35   l=35                                                   $ 2.5 pF, 27 ohm at 2.4 GHz, small against Rg
+xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=38 mult=38 $ 10.2 mA idle at tt, 11.3 mA at fast_cold
+xcg   VG  VSS             sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2 mult=2                                                $ 2.5 pF, 27 ohm at 2.4 GHz, small against Rg
 
 * driver gate bias
-xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=0.58 ps=0.58 m=30 mult=30 $ about 16 mA in the driver at tt
-xmrd  VBD VBD VSS VSS sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=0.58 ps=0.58               $ one finger of the driver device
+xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30 mult=30 $ about 16 mA in the driver at tt
 xcd   VBD VSS             sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                                   $ 0.8 pF, the driver's gate resistor blocks RF
 .ends bias

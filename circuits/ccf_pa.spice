@@ -4,7 +4,8 @@
 
 .subckt ccf_pa RFIN RFOUT EN VDD VDD_PA VSS
 xbias   EN VDD VSS VG VBD            bias
-xdrv    RFIN DRV VDRV VBD VDD VSS    driver
+xim     RFIN IN VSS                  input_match
+xdrv    IN DRV VDRV VBD VDD VSS      driver
 xis     DRV G VDRV VSS               interstage
 xps     G D VG VSS                   power_stage
 xon     D RFOUT VDD_PA VSS           output_network

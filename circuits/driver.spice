@@ -1,35 +1,41 @@
 * ==============================================================================
 * driver.spice  Resistive-feedback common-source driver
 * ==============================================================================
+* Junction areas and perimeters are those of the kit's generator for groups of
+* 20 fingers with the drain inside: per finger 0.825 um2 and 5.33 um of drain,
+* 0.8975 um2 and 5.86 um of source.
 
-.subckt driver RFIN DRV VDRV VBD VDD VSS
+.subckt driver IN DRV VDRV VBD VDD VSS
 
-* input match and gate bias
-* The series coil cancels the gate capacitance, which left the input near
-* 64 - j62 ohm at tt and cost 1.2 to 1.8 dB of mismatch at the slow corners.
-xcin  RFIN NI       sky130_fd_pr__cap_mim_m3_1 w=35   l=35   m=4                                $ 9.9 pF DC block
-xlin  NI   NG       coil l=4n                                                                   $ resonates the gate at 2.4 GHz
-xrb   VBD  NG   VSS sky130_fd_pr__res_high_po  w=1    l=15                                      $ 5.3 kohm
+* gate bias
+xrb   VBD  IN   VSS sky130_fd_pr__res_high_po_0p69 l=10.1                          $ 5.3 kohm
 
 * shunt feedback
 * Rf trades gain for reverse isolation. A higher Rf swings the gate harder
 * but lowers Rollett K near 2 GHz at fast_cold, so it rises only together
 * with the driver's idle current, which raises K.
-xrf   DRV  NF   VSS sky130_fd_pr__res_high_po  w=2.85 l=2.9                                     $ 474 ohm
-xcf   NF   NG       sky130_fd_pr__cap_mim_m3_1 w=35   l=35   m=2                                $ 4.9 pF DC block
+xrf   DRV  NF   VSS sky130_fd_pr__res_high_po_2p85 l=2.9                           $ 474 ohm
+xcf   NF   IN       sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4                $ 5 pF DC block
 
 * driver device
-xm1   DRV  NG VSS VSS sky130_fd_pr__nfet_01v8  w=5    l=0.15 ad=1.45 as=1.45 pd=0.58 ps=0.58 m=100 $ 500 um, about 16 mA idle at tt
+xm1   DRV  IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.825 as=0.8975 pd=5.33 ps=5.86 m=100 mult=100   $ 500 um
+
+* bias replica, 1:100
+xmr   VBD  VBD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58                 $ one finger inside the array
+
+* dummies at the ends of each group
+xdum  VSS  VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * dropped drain supply
-* With the feed coil's resistance the drop sets the drain near 0.75 to 0.9 V
-* at full drive at tt and slow_hot and 0.95 to 1.0 V at fast_cold. The swing
-* reaches the knee at every corner, so the peak Vds follows that DC level. A
-* larger drop starves slow_hot, a smaller one lifts the peak Vds at fast_cold.
-xrd   VDD  VDRV VSS sky130_fd_pr__res_high_po  w=11   l=0.5  m=3                                $ 17.7 ohm
-xcd   VDRV VSS      sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=6                                $ 10.9 pF bypass
+* The drop sets the drain near 0.75 to 0.9 V at full drive at tt and slow_hot
+* and 0.95 to 1.0 V at fast_cold. The swing reaches the knee at every corner,
+* so the peak Vds follows that DC level. A larger drop starves slow_hot, a
+* smaller one lifts the peak Vds at fast_cold.
+xrd1  VDD  VDRV VSS sky130_fd_pr__res_high_po_5p73 l=0.6                           $ 107 ohm, two in parallel
+xrd2  VDD  VDRV VSS sky130_fd_pr__res_high_po_5p73 l=0.6
+xcd   VDRV VSS      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6                $ 10.8 pF bypass
 
 * wire estimates
 cwd   DRV  VSS 40f
-cwg   NG   VSS 30f
+cwg   IN   VSS 30f
 .ends driver

@@ -6,10 +6,7 @@
 
 * driver drain feed
 * DRV carries no added capacitance, so no driver current is spent charging it
-* and the upper band gets more gate drive. The coil's model puts its 2.4 GHz
-* ESR (36 ohm) in the DC path as well, and that is part of the drain drop. A
-* coil with less DC resistance needs the difference added to xrd in the
-* driver, or the driver's peak Vds at fast_cold rises.
+* and the upper band gets more gate drive.
 xlf   VDRV DRV  coil l=24n                                                 $ near a choke in band
 
 * series C, shunt L at the gate
@@ -21,5 +18,5 @@ xlf   VDRV DRV  coil l=24n                                                 $ nea
 * what 9.9 pF gave.
 xcs   DRV  G    sky130_fd_pr__cap_mim_m3_1 w=30   l=30                     $ 1.82 pF, also the DC block
 xlg   G    NB   coil l=2.55n
-xcgb  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=35   l=35   m=8               $ 19.8 pF, AC ground for xlg
+xcgb  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=11 mult=11     $ 19.8 pF, AC ground for xlg
 .ends interstage

@@ -6,7 +6,7 @@
 
 * drain feed, parallel resonance with Cds at 2f0
 xld   VDD_PA D      coil l=2.45n                                           $ resonates 0.46 pF with its wiring
-xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=22        $ 40 pF bypass
+xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=22 mult=22       $ 40 pF bypass
 
 * series resonance at 2f0
 xl2   D      N2     coil l=1.85n
@@ -24,6 +24,6 @@ xlb   NB     RFOUT  coil l=2.38n
 * supply-lead damping
 * The 1 nH package lead rings against the bypass. 2 ohm in series with
 * 100 pF sits near the lead's characteristic impedance.
-xrdmp VDD_PA NDMP   VSS  sky130_fd_pr__res_high_po  w=50 l=0.5 m=6        $ 2 ohm
-xcdmp NDMP   VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=55        $ 100 pF
+xrdmp VDD_PA NDMP   VSS  sky130_fd_pr__res_generic_nd w=126 l=2.1        $ 2 ohm, 120 ohm a square
+xcdmp NDMP   VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=55 mult=55       $ 100 pF
 .ends output_network

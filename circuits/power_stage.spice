@@ -1,6 +1,9 @@
 * ==============================================================================
 * power_stage.spice  Common-source power device on g5v0d10v5
 * ==============================================================================
+* Junction areas and perimeters are those of the kit's generator for groups of
+* 20 fingers with the drain inside: per finger 1.45 um2 and 10.29 um of drain,
+* 1.595 um2 and 11.32 um of source.
 
 .subckt power_stage G D VG VSS
 
@@ -9,15 +12,35 @@
 * near 2.2 GHz at fast_cold, and it keeps the gate conductance positive from
 * 5 to 8 GHz, where the drain network is inductive and Cgd feeds back.
 * Rg holds the device's own negative conductance near 1.5 GHz.
-* The stopper's value is mostly contact resistance at this width.
-xrg   VG  GI VSS sky130_fd_pr__res_high_po w=2.85 l=1.85                                     $ 354 ohm
-xrs   G   GI VSS sky130_fd_pr__res_high_po w=60   l=0.3                                      $ 8.7 ohm
+* The drawn gate adds about 1 ohm (80 fingers strapped at both ends), so the
+* resistor is that much below the stopper's total of 8.7 ohm.
+xrg   VG  GI VSS sky130_fd_pr__res_high_po_2p85 l=1.85                                               $ 354 ohm
+* ngspice drops m on the kit's fixed-width resistor cells, so the 13 units of
+* 101 ohm are written out one by one (7.8 ohm).
+xrs1  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs2  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs3  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs4  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs5  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs6  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs7  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs8  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs9  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs10 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs11 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs12 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrs13 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
 
 * power device, four groups of 20 fingers
-xm1   D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3.9 as=3.9 pd=0.78 ps=0.78 m=20
-xm2   D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3.9 as=3.9 pd=0.78 ps=0.78 m=20
-xm3   D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3.9 as=3.9 pd=0.78 ps=0.78 m=20
-xm4   D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3.9 as=3.9 pd=0.78 ps=0.78 m=20
+xm    D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.595 pd=10.29 ps=11.32 m=80 mult=80
+
+* bias replica, 1:40
+* Two fingers sharing one drain, drawn in the middle of the array so that the
+* idle current follows the power device across the die.
+xmr   VG  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=2.9   pd=10.29 ps=20.58 m=2 mult=2
+
+* dummies at the ends of each group
+xdum  VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9  as=2.9   pd=20.58 ps=20.58 m=4 mult=4
 
 * wire estimates
 cwd   D   VSS 40f
