@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check deps test signoff pending waveforms cpu tables clean
+.PHONY: sim check deps test layout signoff pending waveforms cpu tables clean
 
 # ------------------------------------------------------------------------------
 # Carrier at typical
@@ -24,7 +24,7 @@ sim: $(VENV)/.done
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: deps test signoff pending
+check: deps test layout signoff pending
 
 deps: $(VENV)/.done
 
@@ -35,6 +35,23 @@ $(VENV)/.done:
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN     := power_stage driver
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# Each script draws its cell in the current folder and writes CELL.gds.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 \
+	  || { tail -n 20 $*.log; exit 1; }
+	test -s $@
 
 # Every configuration is run whole; the last line of each is its verdict.
 signoff: $(VENV)/.done

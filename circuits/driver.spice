@@ -27,12 +27,12 @@ xmr   VBD  VBD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 xdum  VSS  VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * dropped drain supply
-* The drop sets the drain near 0.75 to 0.9 V at full drive at tt and slow_hot
-* and 0.95 to 1.0 V at fast_cold. The swing reaches the knee at every corner,
-* so the peak Vds follows that DC level. A larger drop starves slow_hot, a
-* smaller one lifts the peak Vds at fast_cold.
-xrd1  VDD  VDRV VSS sky130_fd_pr__res_high_po_5p73 l=0.6                           $ 107 ohm, two in parallel
-xrd2  VDD  VDRV VSS sky130_fd_pr__res_high_po_5p73 l=0.6
+* The drop sets the drain near 0.9 V at full drive at tt, 0.7 V at slow_hot
+* and 0.95 to 1.1 V at fast_cold. The swing reaches the knee at every corner,
+* so the peak Vds follows that DC level and the supply. A larger drop starves
+* slow_hot, a smaller one lifts the peak Vds at fast_cold.
+xrd1  VDD  VDRV VSS sky130_fd_pr__res_high_po_5p73 l=0.5                           $ 101 ohm, two in parallel
+xrd2  VDD  VDRV VSS sky130_fd_pr__res_high_po_5p73 l=0.5
 xcd   VDRV VSS      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6                $ 10.8 pF bypass
 
 * wire estimates

@@ -11,10 +11,13 @@
 * The stopper damps the gate loop. Below about 8 ohm Rollett K falls under 1
 * near 2.2 GHz at fast_cold, and it keeps the gate conductance positive from
 * 5 to 8 GHz, where the drain network is inductive and Cgd feeds back.
-* Rg holds the device's own negative conductance near 1.5 GHz.
+* Rg holds the device's own negative conductance near 1.3 to 1.5 GHz. With the
+* skin-effect coils the drain network loses less there than with a flat-Q
+* coil, and 354 ohm left the gate conductance at -1.1 mS and K at 0.84 at
+* fast_cold.
 * The drawn gate adds about 1 ohm (80 fingers strapped at both ends), so the
 * resistor is that much below the stopper's total of 8.7 ohm.
-xrg   VG  GI VSS sky130_fd_pr__res_high_po_2p85 l=1.85                                               $ 354 ohm
+xrg   VG  GI VSS sky130_fd_pr__res_high_po_2p85 l=0.67                                               $ 220 ohm
 * ngspice drops m on the kit's fixed-width resistor cells, so the 13 units of
 * 101 ohm are written out one by one (7.8 ohm).
 xrs1  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
