@@ -46,12 +46,12 @@ xdut RFIN RFOUT EN VDD VDD_PA 0 ccf_pa
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(vdd) v(vpas) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd)
+save v(en) v(vdd) v(vpas) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd) v(xdut.xbias.ns)
 
 * enable step
 * The 50 ps step keeps an oscillation up to 10 GHz visible in v(rfout).
 tran 50p 2.1u
-wrdata startup.dat v(en) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd)
+wrdata startup.dat v(en) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd) v(xdut.xbias.ns)
 
 * power-up ramps with EN tied high
 alterparam up=1
@@ -59,12 +59,12 @@ alterparam ren=1e12
 alterparam rtie=100
 reset
 tran 1n 3u
-wrdata powerup_1us.dat v(vdd) v(vpas) i(vipa)
+wrdata powerup_1us.dat v(vdd) v(vpas) i(vipa) v(xdut.xbias.ns)
 
 alterparam tramp=100u
 reset
 tran 10n 102u
-wrdata powerup_100us.dat v(vdd) v(vpas) i(vipa)
+wrdata powerup_100us.dat v(vdd) v(vpas) i(vipa) v(xdut.xbias.ns)
 .endc
 
 .end

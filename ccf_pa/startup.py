@@ -7,13 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-# Window for the final power-stage idle current, set around the first design's
-# idle of about 5 mA. A core that never started leaves only leakage (below
-# 10 uA), and a runaway mirror several times the design, so a final value
-# outside the window counts as a bias that did not start. The present design
-# idles at 6.8 to 11.3 mA over the four corners (startup testbench,
-# schematic), close to the top of the window at fast_cold.
-IDLE_WINDOW_A = (1.0e-3, 12.0e-3)
+# A start is judged from the bias core, whose branch current shows across its
+# source resistor (about 70 mV at tt). A core left in its zero state shows
+# leakage only, well below a millivolt. The power-stage current must also end
+# above a floor, which a mirror that is open or never reaches VG misses. It has
+# no upper bound, because the hot fast crossings idle at 13 to 15 mA.
+CORE_STARTED_V = 10e-3
+IDLE_FLOOR_A = 1.0e-3
 
 # RMS below this is solver residue, not output. It keeps a silent output a number.
 RMS_FLOOR_V = 1.0e-9
@@ -125,22 +125,25 @@ def settle_time(t, x, target, tolerance=0.10):
 # Figures
 # ------------------------------------------------------------------------------
 
-def on_time_ns(t, i, t_edge, window, tolerance=0.10, final_fraction=0.10, name="current"):
+def on_time_ns(t, i, t_edge, core, tolerance=0.10, final_fraction=0.10, name="current"):
     """Time from t_edge to the last entry of i into tolerance of its final value.
 
-    The final value is the mean over the last final_fraction of the record.
-    Where it lies outside window, or i ends outside the band, the bias is
+    core is the voltage across the bias core's source resistor, on the same
+    time points. Where its final value is below CORE_STARTED_V, the final
+    current is below IDLE_FLOOR_A, or i ends outside the band, the bias is
     taken as never started and the run length after t_edge is returned.
     The result is negative where i settled before t_edge.
     """
     t, i = check_trace(name, t, i)
+    _, core = check_trace(f"{name} core", t, core)
     if not t[0] <= t_edge <= t[-1]:
         raise StartupError(f"{name}: edge at {t_edge:.6g} s lies outside the trace")
     run_length_ns = (t[-1] - t_edge) * 1e9
 
+    if final_value(t, core, final_fraction) < CORE_STARTED_V:
+        return run_length_ns
     final = final_value(t, i, final_fraction)
-    low, high = window
-    if not low <= final <= high:
+    if final < IDLE_FLOOR_A:
         return run_length_ns
 
     settled = settle_time(t, i, final, tolerance)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from ccf_pa.startup import (IDLE_WINDOW_A, StartupError, check_trace, crossing_time,
+from ccf_pa.startup import (CORE_STARTED_V, StartupError, check_trace, crossing_time,
                             final_value, on_time_ns, read_traces, rms_dbm)
 
 IDLE = 4.0e-3
@@ -18,6 +18,11 @@ RUN_NS = (STOP - EDGE) * 1e9
 
 def record(step=0.1e-9):
     return np.arange(0.0, STOP + step / 2, step)
+
+
+def core_running(t, level=70e-3):
+    """Voltage across the core's source resistor, up within 20 ns of the edge."""
+    return exponential(t, 5e-9, level=level)
 
 
 def exponential(t, tau, start=EDGE, level=IDLE):
@@ -33,7 +38,7 @@ def test_exponential_step_settles_at_tau_ln10():
     t = record()
     tau = 50e-9
 
-    on_ns = on_time_ns(t, exponential(t, tau), EDGE, IDLE_WINDOW_A)
+    on_ns = on_time_ns(t, exponential(t, tau), EDGE, core_running(t))
 
     assert on_ns == pytest.approx(tau * math.log(10) * 1e9, rel=0.01)
 
@@ -41,8 +46,8 @@ def test_exponential_step_settles_at_tau_ln10():
 def test_slower_step_is_not_mistaken_for_faster():
     t = record()
 
-    fast = on_time_ns(t, exponential(t, 40e-9), EDGE, IDLE_WINDOW_A)
-    slow = on_time_ns(t, exponential(t, 80e-9), EDGE, IDLE_WINDOW_A)
+    fast = on_time_ns(t, exponential(t, 40e-9), EDGE, core_running(t))
+    slow = on_time_ns(t, exponential(t, 80e-9), EDGE, core_running(t))
 
     assert slow / fast == pytest.approx(2.0, rel=0.01)
 
@@ -54,7 +59,7 @@ def test_late_overshoot_counts_from_its_last_entry():
     centre, width, height = 400e-9, 50e-9, 1.0e-3
     current = exponential(t, 20e-9) + height * np.exp(-((t - centre) / width) ** 2)
 
-    on_ns = on_time_ns(t, current, EDGE, IDLE_WINDOW_A)
+    on_ns = on_time_ns(t, current, EDGE, core_running(t))
 
     expected = (centre + width * math.sqrt(math.log(2.5)) - EDGE) * 1e9
     assert on_ns == pytest.approx(expected, rel=0.01)
@@ -65,7 +70,7 @@ def test_undershoot_counts_like_overshoot():
     centre, width, height = 600e-9, 50e-9, 1.0e-3
     current = exponential(t, 20e-9) - height * np.exp(-((t - centre) / width) ** 2)
 
-    on_ns = on_time_ns(t, current, EDGE, IDLE_WINDOW_A)
+    on_ns = on_time_ns(t, current, EDGE, core_running(t))
 
     expected = (centre + width * math.sqrt(math.log(2.5)) - EDGE) * 1e9
     assert on_ns == pytest.approx(expected, rel=0.01)
@@ -77,7 +82,7 @@ def test_non_uniform_time_steps():
     t = t[t <= STOP]
     tau = 60e-9
 
-    on_ns = on_time_ns(t, exponential(t, tau), EDGE, IDLE_WINDOW_A)
+    on_ns = on_time_ns(t, exponential(t, tau), EDGE, core_running(t))
 
     assert on_ns == pytest.approx(tau * math.log(10) * 1e9, rel=0.01)
 
@@ -87,7 +92,7 @@ def test_edge_after_the_step_gives_a_negative_time():
     tau = 50e-9
     late_edge = 1000e-9
 
-    on_ns = on_time_ns(t, exponential(t, tau), late_edge, IDLE_WINDOW_A)
+    on_ns = on_time_ns(t, exponential(t, tau), late_edge, core_running(t))
 
     expected = (EDGE + tau * math.log(10) - late_edge) * 1e9
     assert on_ns == pytest.approx(expected, rel=0.01)
@@ -101,30 +106,63 @@ def test_edge_after_the_step_gives_a_negative_time():
 def test_flat_zero_trace_gives_run_length():
     t = record()
 
-    assert on_time_ns(t, np.zeros_like(t), EDGE, IDLE_WINDOW_A) == pytest.approx(RUN_NS)
+    assert on_time_ns(t, np.zeros_like(t), EDGE, core_running(t)) == pytest.approx(RUN_NS)
 
 
 def test_leakage_trace_gives_run_length():
     t = record()
     leakage = exponential(t, 10e-9, level=50e-9)
 
-    assert on_time_ns(t, leakage, EDGE, IDLE_WINDOW_A) == pytest.approx(RUN_NS)
+    assert on_time_ns(t, leakage, EDGE, core_running(t)) == pytest.approx(RUN_NS)
 
 
-@pytest.mark.parametrize("level", [0.5e-3, 20e-3, -4e-3])
-def test_settling_outside_the_window_gives_run_length(level):
+@pytest.mark.parametrize("level", [0.5e-3, -4e-3])
+def test_settling_below_the_floor_gives_run_length(level):
     t = record()
 
-    on_ns = on_time_ns(t, exponential(t, 30e-9, level=level), EDGE, IDLE_WINDOW_A)
+    on_ns = on_time_ns(t, exponential(t, 30e-9, level=level), EDGE, core_running(t))
 
     assert on_ns == pytest.approx(RUN_NS)
+
+
+def test_hot_fast_idle_is_a_start():
+    # 14.8 mA, as the ff, 85 C crossings idle
+    t = record()
+    tau = 30e-9
+
+    on_ns = on_time_ns(t, exponential(t, tau, level=14.8e-3), EDGE, core_running(t))
+
+    assert on_ns == pytest.approx(tau * math.log(10) * 1e9, rel=1e-3)
+
+
+def test_core_never_started_gives_run_length():
+    t = record()
+    leakage = exponential(t, 10e-9, level=0.2e-3)
+
+    assert on_time_ns(t, exponential(t, 30e-9), EDGE, leakage) == pytest.approx(RUN_NS)
+
+
+@pytest.mark.parametrize("level, started", [(0.5 * CORE_STARTED_V, False),
+                                            (2.0 * CORE_STARTED_V, True)])
+def test_core_threshold_in_both_directions(level, started):
+    t = record()
+
+    on_ns = on_time_ns(t, exponential(t, 30e-9), EDGE, core_running(t, level))
+
+    assert (on_ns < 1000) == started
+
+
+def test_missing_core_samples_are_named():
+    t = record()
+    with pytest.raises(StartupError, match="i\\(vipa\\) core"):
+        on_time_ns(t, exponential(t, 50e-9), EDGE, core_running(t)[:-5], name="i(vipa)")
 
 
 def test_lasting_oscillation_gives_run_length():
     t = record()
     current = exponential(t, 20e-9) * (1 + 0.2 * np.sin(2 * np.pi * 37e6 * t))
 
-    assert on_time_ns(t, current, EDGE, IDLE_WINDOW_A) == pytest.approx(RUN_NS)
+    assert on_time_ns(t, current, EDGE, core_running(t)) == pytest.approx(RUN_NS)
 
 
 # ------------------------------------------------------------------------------
@@ -170,14 +208,14 @@ def test_nan_in_the_current_is_named():
     current[5000] = np.nan
 
     with pytest.raises(StartupError, match="i\\(vipa\\).*NaN"):
-        on_time_ns(t, current, EDGE, IDLE_WINDOW_A, name="i(vipa)")
+        on_time_ns(t, current, EDGE, core_running(t), name="i(vipa)")
 
 
 def test_short_current_trace_is_named():
     t = record()
 
     with pytest.raises(StartupError, match="i\\(vipa\\)"):
-        on_time_ns(t, exponential(t, 50e-9)[:-10], EDGE, IDLE_WINDOW_A, name="i(vipa)")
+        on_time_ns(t, exponential(t, 50e-9)[:-10], EDGE, core_running(t), name="i(vipa)")
 
 
 def test_time_running_backwards_is_refused():
@@ -189,7 +227,7 @@ def test_edge_outside_the_record_is_refused():
     t = record()
 
     with pytest.raises(StartupError, match="outside"):
-        on_time_ns(t, exponential(t, 50e-9), 3e-6, IDLE_WINDOW_A)
+        on_time_ns(t, exponential(t, 50e-9), 3e-6, core_running(t))
 
 
 TABLE = """\
