@@ -12,11 +12,12 @@ xlf   VDRV DRV  coil l=24n                                                 $ nea
 * series C, shunt L at the gate
 * xlg over-resonates the gate capacitance so that xcs brings the gate's
 * 150 ohm down to the driver's load line. A smaller xlg lowers Rollett K at
-* fast_cold near 2 GHz.
+* fast_cold near 2 GHz. A larger xcs flattens the drive across the band: at
+* 1.8 pF the driver swung 0.3 V more at 2.7 GHz than at 2.1 GHz.
 * xcgb is in series with xlg and makes the branch steeper with frequency,
 * which over-resonates the gate at 2.1 GHz. At 19.8 pF its share is half of
 * what 9.9 pF gave.
-xcs   DRV  G    sky130_fd_pr__cap_mim_m3_1 w=30   l=30                     $ 1.82 pF, also the DC block
+xcs   DRV  G    sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=2 mult=2       $ 3.6 pF, also the DC block
 xlg   G    NB   coil l=2.55n
 xcgb  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=11 mult=11     $ 19.8 pF, AC ground for xlg
 .ends interstage

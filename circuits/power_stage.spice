@@ -19,20 +19,21 @@
 * resistor is that much below the stopper's total of 8.7 ohm.
 xrg   VG  GI VSS sky130_fd_pr__res_high_po_2p85 l=0.67                                               $ 220 ohm
 * ngspice drops m on the kit's fixed-width resistor cells, so the 13 units of
-* 101 ohm are written out one by one (7.8 ohm).
-xrs1  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs2  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs3  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs4  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs5  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs6  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs7  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs8  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs9  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs10 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs11 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs12 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-xrs13 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+* 101 ohm are written out one by one (7.8 ohm). 0.51 um is the shortest body
+* that the generator draws within the poly rules.
+xrs1  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs2  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs3  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs4  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs5  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs6  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs7  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs8  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs9  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs10 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs11 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs12 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs13 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 
 * power device, four groups of 20 fingers
 xm    D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.595 pd=10.29 ps=11.32 m=80 mult=80
@@ -44,8 +45,4 @@ xmr   VG  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=2.9   p
 
 * dummies at the ends of each group
 xdum  VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9  as=2.9   pd=20.58 ps=20.58 m=4 mult=4
-
-* wire estimates
-cwd   D   VSS 40f
-cwg   GI  VSS 30f
 .ends power_stage
