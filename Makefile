@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check deps test layout signoff pending waveforms cpu tables clean
+.PHONY: sim check deps test layout signoff pending waveforms cpu tables bracket clean
 
 # ------------------------------------------------------------------------------
 # Carrier at typical
@@ -53,6 +53,15 @@ build/gds/%.gds: layout/%.tcl
 	  || { tail -n 20 $*.log; exit 1; }
 	test -s $@
 
+# Picture of the drawn cells, doc/layout.png. KLayout's Python module is in
+# $PYTHON_EXE on the build machine, not in the venv. A missing GDS stops it.
+.PHONY: layout-plot
+LAYOUT_PY  ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PLOT_CELLS ?= $(DRAWN)
+PLOT_PNG   ?= doc/layout.png
+layout-plot: $(PLOT_CELLS:%=build/gds/%.gds)
+	$(LAYOUT_PY) scripts/layout_plot.py $(PLOT_PNG) $^
+
 # Every configuration is run whole; the last line of each is its verdict.
 signoff: $(VENV)/.done
 	@status=0; for config in $(CONFIGS); do \
@@ -84,6 +93,10 @@ tables: $(VENV)/.done
 
 cpu: $(VENV)/.done
 	$(PYTHON) scripts/cpu_table.py $(CONFIG) doc/cpu_time.rst
+
+# The coil law bracketed by a coil of Q 10 at every frequency
+bracket: $(VENV)/.done
+	$(PYTHON) scripts/coil_bracket.py build/bracket doc/coil_bracket.rst
 
 clean:
 	rm -rf build

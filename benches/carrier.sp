@@ -6,9 +6,9 @@ carrier: whole PA, CW carrier at the rated drive
 .param freq     = 2.4e9
 .param pin_dbm  = 0
 .param vsrc_pk  = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
-.param settle   = {100/freq}
+.param settle   = {60/freq}
 .param tstop    = {settle + 20/freq}
-.param tstep    = {1/(freq*200)}
+.param tstep    = {1/(freq*100)}
 .csparam freq   = {freq}
 .csparam tstop  = {tstop}
 .csparam tstep  = {tstep}

@@ -49,8 +49,10 @@ set wr_vecnames
 save v(en) v(vdd) v(vpas) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd) v(xdut.xbias.ns)
 
 * enable step
-* The 50 ps step keeps an oscillation up to 10 GHz visible in v(rfout).
-tran 50p 2.1u
+* The 50 ps step keeps an oscillation up to 10 GHz visible in v(rfout). The
+* record ends 1.1 us after the edge, so a bias that never starts reads above
+* the 1000 ns limit.
+tran 50p 1.2u
 wrdata startup.dat v(en) i(vipa) i(vdd) v(rfout) v(xdut.vg) v(xdut.vbd) v(xdut.xbias.ns)
 
 * power-up ramps with EN tied high
@@ -63,7 +65,7 @@ wrdata powerup_1us.dat v(vdd) v(vpas) i(vipa) v(xdut.xbias.ns)
 
 alterparam tramp=100u
 reset
-tran 10n 102u
+tran 20n 102u
 wrdata powerup_100us.dat v(vdd) v(vpas) i(vipa) v(xdut.xbias.ns)
 .endc
 

@@ -18,6 +18,6 @@ xlf   VDRV DRV  coil l=24n                                                 $ nea
 * which over-resonates the gate at 2.1 GHz. At 19.8 pF its share is half of
 * what 9.9 pF gave.
 xcs   DRV  G    sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=2 mult=2       $ 3.6 pF, also the DC block
-xlg   G    NB   coil l=2.55n
+xlg   G    NB   coil l=2.35n
 xcgb  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=30   l=30   m=11 mult=11     $ 19.8 pF, AC ground for xlg
 .ends interstage

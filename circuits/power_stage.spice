@@ -15,11 +15,12 @@
 * skin-effect coils the drain network loses less there than with a flat-Q
 * coil, and 354 ohm left the gate conductance at -1.1 mS and K at 0.84 at
 * fast_cold.
-* The drawn gate adds about 1 ohm (80 fingers strapped at both ends), so the
-* resistor is that much below the stopper's total of 8.7 ohm.
+* The drawn gate adds 2.1 ohm (80 fingers strapped at both ends, half of it
+* in the poly contacts), so the resistor is that much below the stopper's
+* total of 8.7 ohm.
 xrg   VG  GI VSS sky130_fd_pr__res_high_po_2p85 l=0.67                                               $ 220 ohm
-* ngspice drops m on the kit's fixed-width resistor cells, so the 13 units of
-* 101 ohm are written out one by one (7.8 ohm). 0.51 um is the shortest body
+* ngspice drops m on the kit's fixed-width resistor cells, so the 15 units of
+* 98.5 ohm are written out one by one (6.6 ohm). 0.51 um is the shortest body
 * that the generator draws within the poly rules.
 xrs1  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xrs2  G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
@@ -34,6 +35,8 @@ xrs10 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xrs11 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xrs12 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xrs13 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs14 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs15 G   GI VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 
 * power device, four groups of 20 fingers
 xm    D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.595 pd=10.29 ps=11.32 m=80 mult=80
