@@ -5,7 +5,7 @@
 .subckt output_network D RFOUT VDD_PA VSS
 
 * drain feed, parallel resonance with Cds at 2f0
-xld   VDD_PA D      coil l=2.5n                                            $ tuned on the extracted drain, 0.56 pF at tt
+xld   VDD_PA D      coil l=2.4n                                            $ tuned on the extracted drain, 0.56 pF at tt
 xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=22 mult=22       $ 40 pF bypass
 
 * series resonance at 2f0

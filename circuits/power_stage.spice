@@ -14,11 +14,11 @@
 * Rg holds the device's own negative conductance near 1.3 to 1.5 GHz. With the
 * skin-effect coils the drain network loses less there than with a flat-Q
 * coil, and 354 ohm left the gate conductance at -1.1 mS and K at 0.84 at
-* fast_cold.
+* fast_cold. The drawn gate's 54 fF to the drain took 220 ohm to -0.14 mS.
 * The drawn gate adds 2.1 ohm (80 fingers strapped at both ends, half of it
 * in the poly contacts), so the resistor is that much below the stopper's
 * total of 8.7 ohm.
-xrg   VG  GI VSS sky130_fd_pr__res_high_po_2p85 l=0.67                                               $ 220 ohm
+xrg   VG  GI VSS sky130_fd_pr__res_high_po_2p85 l=0.51                                               $ 201 ohm
 * ngspice drops m on the kit's fixed-width resistor cells, so the 15 units of
 * 98.5 ohm are written out one by one (6.6 ohm). 0.51 um is the shortest body
 * that the generator draws within the poly rules.

@@ -48,7 +48,7 @@ set vg_w    0.6     ;# width of the VG line
 set gbar_h  3.0     ;# height of the G bar
 set n_stop  15      ;# stopper units, res_high_po_5p73
 set stop_l  0.51    ;# their length (see below)
-set rg_l    0.67    ;# Rg, res_high_po_2p85
+set rg_l    0.51    ;# Rg, res_high_po_2p85
 # The generator draws a res_high_po body 0.16 um shorter than l, and Magic's
 # rule P+poly.1a wants 0.35 um at least: l = 0.51 is the shortest clean unit,
 # and the schematic must give the stopper units the same l.
