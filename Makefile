@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check deps test layout signoff pending waveforms cpu tables bracket clean
+.PHONY: sim check deps test layout signoff pending waveforms cpu tables bracket crossings bus-run clean
 
 # ------------------------------------------------------------------------------
 # Carrier at typical
@@ -95,8 +95,16 @@ cpu: $(VENV)/.done
 	$(PYTHON) scripts/cpu_table.py $(CONFIG) doc/cpu_time.rst
 
 # The coil law bracketed by a coil of Q 10 at every frequency
-bracket: $(VENV)/.done
+bracket: $(VENV)/.done layout
 	$(PYTHON) scripts/coil_bracket.py build/bracket doc/coil_bracket.rst
+
+# Each block's shortest testbench at the crossing corners
+crossings: $(VENV)/.done layout
+	$(PYTHON) scripts/crossings.py build/crossings doc/crossings.rst
+
+# The extracted carrier with the drawn buses' resistance, slow_hot, 2.4 GHz
+bus-run: $(VENV)/.done layout
+	$(PYTHON) scripts/bus_resistance_run.py build/bus_run slow_hot 2.4e9 | tee doc/bus_resistance.txt
 
 clean:
 	rm -rf build

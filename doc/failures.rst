@@ -183,3 +183,76 @@ gives 2.30 V (carrier, in a test copy of the tree). A 2 nH feed with the drop in
 dependence (0.1 V) but cost Rollett K, PAE in mismatch or driver Vgd in
 every variant, so it was not taken. The item stays open in the pending
 list as coil_dc_resistance.
+
+22. Multiplier dropped on the fixed-width resistor cells
+---------------------------------------------------------
+
+After the resistors moved to the kit's fixed-width cells, the carrier
+testbench at tt gave 2.9 dBm. ngspice 45 applies an instance's m to a
+subcircuit only when that subcircuit's definition is itself instantiated
+with m somewhere in the deck, and the kit's sky130_fd_pr__res_high_po_5p73
+calls the generic res_high_po without it, so m=13 simulated as one 101 ohm
+unit (a stopper of 101 ohm). Parallel units are now written one per line,
+as they are drawn.
+
+23. Stability lost with the skin-effect coil
+--------------------------------------------
+
+With the coil's loss following the skin effect, the coils lose less below
+f0 than the flat-Q model did. The stability testbench at fast_cold gave
+Rollett K of 0.84 and a gate conductance of -1.06 mS near 1.5 GHz with the
+354 ohm gate bias resistor, and 0.38 and -2.9 mS with 700 ohm. Rg is now
+201 ohm (0.40 mS at fast_cold on the extracted core).
+
+24. Driver supply from bias mirror units
+----------------------------------------
+
+A first pfet supply for the self-biased driver mirrored the bias core's
+units directly (34 units of pfet_01v8 w=4 l=1). Each unit carries about
+5 uA, so the driver drew 0.2 mA and the output fell to -1.6 dBm (carrier,
+tt). The supply is now a 1:126 mirror of a 200 uA reference inside the
+driver cell.
+
+25. Driver current starved at slow_cold
+---------------------------------------
+
+The first mirrored supply (1:115 of 165 uA) held the driver at 9.1 mA at
+slow_cold against 19.5 mA at tt: the bias core's current falls at -40 C,
+and the reference pair's pfet diode sat at 0.41 V, leaving its nfet near
+triode. The output at slow_cold fell to 13.08 dBm on the schematic and
+12.69 dBm with the extracted core (carrier, 2.4 GHz). The reference is now
+200 uA (bias mirror of 40 units), which gives 13.51 dBm extracted.
+
+26. Resistor length below the drawn minimum
+-------------------------------------------
+
+res_high_po_5p73 at l = 0.5 um failed Magic's rule P+poly.1a in both drawn
+cells, because the generator draws the body 0.16 um shorter than l. Every
+drawn unit is now 0.51 um long.
+
+27. Ideal capacitors in a drawn cell
+------------------------------------
+
+The estimated wire capacitors of the driver and power stage made LVS fail
+("the schematic holds ideal elements"). They were removed once the cells
+were drawn; the extraction now supplies the wiring.
+
+28. Extracted drain and gate capacitance
+----------------------------------------
+
+The drawn power stage carries 0.565 pF on its drain at tt against 0.43 pF
+on the schematic (117 fF to VSS, 54 fF to the gate, most of it inside the
+finger array). Before retuning, the network testbench gave abs(gamma) of
+0.262 at slow_cold, 2.7 GHz, the gate conductance fell to -0.14 mS at
+fast_cold and PAE at 2.7 GHz to 28.1% (tt). Ld went from 2.6 to 2.4 nH, the
+gate coil from 2.55 to 2.35 nH and Rg from 220 to 201 ohm.
+
+29. Carrier and startup testbenches too slow on the extracted core
+------------------------------------------------------------------
+
+With every finger of the extracted cells a device of its own, one carrier
+run took 92 s and one startup run 101 s, and the whole sign-off run of the
+amplifier 16 min on 8 cores. The carrier now settles for 60 periods at 100
+points a period (figures within 0.01 dB and 0.01 V of the longer run at tt),
+the enable record ends 1.1 us after the edge and the 100 us ramp runs with
+a 20 ns step; the whole run takes about 7 min.

@@ -30,6 +30,12 @@ def copy_tree(destination):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
 
+    # the drawn core, built by make layout
+    gds = ROOT / "build" / "gds"
+    if not all((gds / f"{cell}.gds").is_file() for cell in ("power_stage", "driver")):
+        raise SystemExit(f"coil_bracket: no drawn core in {gds}; run make layout first")
+    shutil.copytree(gds, destination / "build" / "gds")
+
 
 def run_bench(tree, bench, out):
     # signoff sim exits 1 when a row is missed, so its values file is the check
