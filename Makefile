@@ -9,13 +9,14 @@ PYTHON  := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check deps test layout signoff pending waveforms cpu tables bracket crossings bus-run clean
+.PHONY: sim check deps test layout layout-plot signoff pending waveforms cpu tables bracket crossings \
+        bus-run clean
 
 # ------------------------------------------------------------------------------
 # Carrier at typical
 # ------------------------------------------------------------------------------
 
-sim: $(VENV)/.done
+sim: $(VENV)/.done layout
 	signoff sim $(CONFIG) carrier --corner tt --at freq=2.4e9 --at pin_dbm=0 \
 	  --samples 0 --out build/sim | head -n 1 | tr ',' '\n' \
 	  | grep -E 'pout_dbm|gain_db|pae_pct|pdc_mw|compression_db'
@@ -55,7 +56,6 @@ build/gds/%.gds: layout/%.tcl
 
 # Picture of the drawn cells, doc/layout.png. KLayout's Python module is in
 # $PYTHON_EXE on the build machine, not in the venv. A missing GDS stops it.
-.PHONY: layout-plot
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PLOT_CELLS ?= $(DRAWN)
 PLOT_PNG   ?= doc/layout.png
@@ -78,7 +78,7 @@ pending:
 # One carrier run at each end and the centre of the band, each in its own
 # folder. signoff sim exits 1 when a row is missed, so the copy of its
 # results is the check that the run happened.
-waveforms: $(VENV)/.done
+waveforms: $(VENV)/.done layout
 	for freq in 2.1e9 2.4e9 2.7e9; do \
 	  signoff sim $(CONFIG) carrier --corner tt --at freq=$$freq --at pin_dbm=0 \
 	    --samples 0 --out build/waveforms/run_$$freq > /dev/null; \
@@ -91,7 +91,7 @@ waveforms: $(VENV)/.done
 tables: $(VENV)/.done
 	$(PYTHON) scripts/datasheet_tables.py build/signoff/ccf_pa/spec doc/tables
 
-cpu: $(VENV)/.done
+cpu: $(VENV)/.done layout
 	$(PYTHON) scripts/cpu_table.py $(CONFIG) doc/cpu_time.rst
 
 # The coil law bracketed by a coil of Q 10 at every frequency
@@ -104,7 +104,8 @@ crossings: $(VENV)/.done layout
 
 # The extracted carrier with the drawn buses' resistance, slow_hot, 2.4 GHz
 bus-run: $(VENV)/.done layout
-	$(PYTHON) scripts/bus_resistance_run.py build/bus_run slow_hot 2.4e9 | tee doc/bus_resistance.txt
+	$(PYTHON) scripts/bus_resistance_run.py build/bus_run slow_hot 2.4e9 > doc/bus_resistance.txt
+	cat doc/bus_resistance.txt
 
 clean:
 	rm -rf build

@@ -4,10 +4,12 @@ ccf_pa design review findings
 
 The plan was reviewed before any circuit existed, by hand calculation
 from the requirements and the plan alone. A second reading of the plan
-added two cases (R1 and R2). Each finding is kept below with its failing
-case, its severity, the fix taken and the test or run that covers it.
-Results are from the sign-off run named in the datasheet, section 4, on
-schematic netlists; no layout has been extracted yet.
+added two cases (R1 and R2), and a review of the first circuit added R3 to
+R13. Each finding is kept below with its failing case, its severity, the
+fix taken and the test or run that covers it. Results are from the
+sign-off run named in the datasheet, section 4, with the power stage and
+driver simulated from their extracted layout and every other block from
+its schematic, unless a row names another run.
 
 1. Findings
 ===========
@@ -32,7 +34,7 @@ The findings and their state are listed below.
        swing up to the gate; driver in class AB.
      - carrier rows driver_vds, driver_vgd (every corner, 2.1/2.4/2.7 GHz),
        gain and psat at slow_hot, pdc at tt.
-     - Partly met. driver_vgd met (worst 1.77 V); driver_vds open at 2.30 V (fast_cold, 2.7 GHz); psat and gain at slow_hot 13.21; pdc 95.8 mW.
+     - Partly met. driver_vgd met (worst 1.67 V, 1.98 V at +3 dBm); driver_vds open at 2.21 V (fast_cold, 2.4 GHz); psat and gain at slow_hot 13.87; pdc 102.0 mW.
    * - 2
      - Tank slope pushes gamma past the stress limit at the band edges
        (gamma about +0.34 and -0.32 behind a dispersion-free match).
@@ -42,7 +44,7 @@ The findings and their state are listed below.
        at every corner.
      - network rows load_gamma_tt and load_gamma (MIM corners ride on the
        process corners); carrier vds_peak at 2.1 and 2.7 GHz.
-     - Met: abs(gamma) at most 0.137 at tt and 0.215 at every corner; vds_peak 4.49 V.
+     - Met: abs(gamma) at most 0.152 at tt and 0.223 at every corner; vds_peak 4.66 V.
    * - 3
      - A shunt capacitor at the drain shorts 3f0, so no third-harmonic
        voltage forms.
@@ -50,7 +52,7 @@ The findings and their state are listed below.
      - First match element from the drain is a series coil; the network
        is designed as the real shunt network.
      - network row load_z3; carrier prints vd3_v beside vd1_v.
-     - Open: abs(Z3) down to 35.3 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 10); at 2.4 GHz V3/V1 is 0.16 at tt.
+     - Open: abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 10).
    * - 4
      - DC budget and slow-corner margin do not add up; buses sized for
        100 mA.
@@ -58,16 +60,16 @@ The findings and their state are listed below.
      - Budget recomputed; buses for 150 mA peak and 50 mA DC.
      - carrier rows pdc (tt, band), psat and gain (every corner),
        pa_current_peak and pa_current_dc.
-     - Met: pdc 95.8 mW at tt; psat and gain 13.21 at slow_hot; peak 92.5 mA and DC 33.9 mA.
+     - Met: pdc 102.0 mW at tt; psat and gain 13.51 at slow_cold and 13.87 at slow_hot; peak 95.1 mA and DC 32.0 mA.
    * - 5
      - The start-up figure cannot see a bias that never starts.
      - high
-     - Final value must lie in a fixed window around the designed idle
-       current, else on_ns is the run length; start from an operating
-       point with EN low; power-up ramps of 1 and 100 us.
+     - A start is judged from the bias core (R7), else on_ns is the run
+       length; start from an operating point with EN low; power-up ramps
+       of 1 and 100 us.
      - planted fault startup_open; rows startup, startup_mismatch,
        powerup_fast, powerup_slow; unit tests on synthetic traces.
-     - Met: the fault reads 2000 ns at every corner and no run is voided; on_ns at most 125 ns; power-up 0 ns; unit tests pass.
+     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 144 ns; power-up at most 0.02 ns; unit tests pass.
    * - 6
      - Rollett K cannot prove the gate loop stable: the gate admittance
        has a negative real part.
@@ -76,7 +78,7 @@ The findings and their state are listed below.
        printed to show no oscillation.
      - stability rows k_factor, delta, gate_conductance; startup row
        idle_output.
-     - Met: K at least 1.33, abs(Delta) at most 0.91, gate conductance at least 2.28 mS, idle output at the floor.
+     - Met: K at least 1.21, abs(Delta) at most 0.86, gate conductance at least 0.40 mS, idle output at the floor.
    * - 7
      - Gamma measured at the terminal plane reads +0.37 where the design
        has 0; a probe on a device name fails on an extracted netlist.
@@ -86,7 +88,7 @@ The findings and their state are listed below.
        drain, which stay schematic.
      - unit tests on a synthetic drain with known Cds and loads; one
        carrier run on the extracted netlist.
-     - Unit tests pass. The extracted run waits for the layout (pending).
+     - Met: unit tests pass, and every carrier run is on the extracted core, its drain current taken by KCL at the schematic coils.
    * - 8
      - CI does not fit its time as planned.
      - medium
@@ -119,3 +121,111 @@ The findings and their state are listed below.
      - carrier rows vds_peak_overdrive, driver_vds_overdrive,
        driver_vgd_overdrive.
      - Partly met: power device 4.53 V and driver Vgd 2.05 V met; driver Vds open at 2.32 V.
+   * - R3
+     - The coil model's DC resistance equals its 2.4 GHz ESR, and the
+       driver's drain level rested on the feed coil's 36 ohm.
+     - high
+     - Coil of Q 10 at 2.4 GHz with a DC resistance of 2% of its ESR and
+       a skin-effect ladder; every DC drop is a kit device (the driver is
+       self-biased through Rf and fed by a pfet mirror).
+     - coil testbench, rows coil_q and coil_dc_share; carrier rows
+       driver_vds and vds_peak at fast_cold.
+     - Met: Q 10.0, 13.5 and 16.8 at f0, 2f0 and 3f0, DC share 2.0%. The
+       driver's drain sits at its own Vgs (0.8 to 0.9 V); driver peak Vds
+       2.21 V and power device 4.66 V at fast_cold.
+   * - R4
+     - Resistor widths, MIM sizes and junction areas that the generators
+       do not draw; the generic res_high_po does not match in LVS.
+     - high
+     - Fixed-width resistor cells (drawn units 0.51 um long), MIM units of
+       at most 30 x 30 um, the generator's junction geometry, mult = m;
+       Ld retuned on the drain capacitance.
+     - LVS of power_stage and driver; power_stage row cds; network rows.
+     - Met: both cells match in LVS; extracted Cds 0.525 to 0.637 pF;
+       Ld 2.4 nH. ngspice drops m on the fixed-width cells, so their
+       parallel units are written one per line (design failures, 22).
+   * - R5
+     - The input coil sat inside the driver cell to be drawn.
+     - medium
+     - New block input_match (DC block and 4 nH coil), schematic only.
+     - LVS of driver (kit devices only).
+     - Met.
+   * - R6
+     - The idle currents rested on replicas outside the drawn cells.
+     - medium
+     - The power stage's two-finger replica sits at the centre of its
+       array with a dummy on each side. The driver is now self-biased; its
+       reference pair and the supply mirror's diode sit inside their
+       arrays with dummies.
+     - LVS; carrier mismatch run at tt (idle_pa_ma of each sample).
+     - Met: idle 10.27 mA at tt on the extracted power stage; the ten
+       mismatch samples are listed in the datasheet, section 4.
+   * - R7
+     - The start-up figure read 2000 ns at ff, 85 C, where the idle current
+       is 13.3 to 14.8 mA.
+     - high
+     - A start is judged from the voltage across the bias core's source
+       resistor (at least 10 mV) and a 1 mA floor on the power-stage
+       current, with no upper bound; the hot fast case is a row.
+     - rows startup, startup_mismatch, startup_hot_fast, powerup rows;
+       planted fault startup_open; unit tests.
+     - Met: on_ns at most 144 ns (154 ns in mismatch), 99 to 106 ns at ff,
+       85 C; the fault reads 1100 ns, the run length, from a measured core
+       voltage of 0.02 mV.
+   * - R8
+     - psat at slow_hot had 0.21 dB of margin, and extraction sees no wire
+       resistance.
+     - high
+     - 13.5 dBm at slow_hot and the hot crossings; drain and source buses
+       of at most 0.1 ohm computed by the layout script; one carrier run
+       with the buses' and gate's resistance added.
+     - carrier psat at every corner; make crossings; make bus-run.
+     - Met: 13.87 dBm at slow_hot extracted, 13.66 dBm with 0.095 ohm in
+       each bus and 2.12 ohm of gate; 13.89 and 14.09 dBm at the hot
+       crossings. slow_cold is now the lowest corner (13.51 dBm).
+   * - R9
+     - The driver took 36 mW and peaked at 1.93 to 2.02 V at tt;
+       pae_band missed at the band edges.
+     - high
+     - Recorded attempts on the drop, idle, gate network and supply
+       (datasheet, section 10); kept: self-biased driver with a mirrored
+       pfet supply and a flatter interstage.
+     - carrier at 2.1/2.4/2.7 GHz, tt and fast_cold, 0 and +3 dBm;
+       stability testbench.
+     - Partly met: before drawing pae_band 29.8% and 32.3% at the edges;
+       extracted 28.5% and 28.2% (pending). Driver peak 2.05 to 2.12 V at
+       tt and 2.21 V at fast_cold (pending); pdc 97 to 102 mW (was 96).
+   * - R10
+     - Without the coil models' DC drops the power device peaks near
+       4.8 V at fast_cold.
+     - high
+     - Held to the 4.8 V budget at fast_cold, 0 and +3 dBm.
+     - carrier rows vds_peak and vds_peak_overdrive.
+     - Met: 4.66 V at 2.1 GHz, 0 dBm, and 4.58 V at +3 dBm (extracted).
+   * - R11
+     - 110 fF more drain capacitance moves gamma at 2.7 GHz by -0.09.
+     - high
+     - Ld and the gate coil retuned on the extracted cells.
+     - network rows at every corner; carrier at every corner.
+     - Met: abs(gamma) at most 0.152 at tt and 0.223 at every corner
+       (0.262 before the retune).
+   * - R12
+     - The power device's gate resistance is in neither the model nor a
+       capacitance-only extraction.
+     - medium
+     - Every finger strapped at both ends on metal; gate resistance
+       computed by the layout script (1.11 ohm in poly and straps, 2.12 ohm
+       with the poly contacts) and taken out of the stopper (15 units,
+       6.6 ohm).
+     - make bus-run.
+     - Met: included in the bus-resistance run of R8.
+   * - R13
+     - The coil law away from 2.4 GHz leaves Q at 3f0 anywhere from 3.4
+       to 30.
+     - medium
+     - Skin-effect law, series resistance rising as sqrt(f) above DC;
+       bracketed by a coil of Q 10 at every frequency.
+     - make bracket (network, carrier and stability at every corner with
+       each coil).
+     - Met: the worse figures of the bracket are in the datasheet,
+       section 10.

@@ -61,7 +61,7 @@ def main(runs, out):
             twin.set_ylabel("intrinsic drain current (mA)", color="tab:red")
         rows.append((float(name) / 1e9, figures, harmonics))
     axes[0].set_ylabel("drain voltage (V)", color="tab:blue")
-    figure.suptitle("Drain waveforms at the rated drive, tt, schematic", fontsize=10)
+    figure.suptitle("Drain waveforms at the rated drive, tt, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "drain_waveforms.png"), dpi=90)
 
