@@ -95,7 +95,7 @@ The findings and their state are listed below.
      - No drive sweeps on the whole amplifier; damped supply lead;
        per-testbench CPU budgets.
      - CPU table of the datasheet, section 12; the whole sign-off run timed.
-     - Met: one carrier run 5.6 s of CPU, startup 8.9 s, stability and network 0.5 s; whole run 71 s on 8 cores.
+     - Met: on the extracted core one carrier run takes 36 s of CPU, startup 60 s, stability 3.7 s and network 1.1 s (CPU table of the datasheet, section 14); the whole sign-off run of the amplifier about 7 min on 8 cores.
    * - 9
      - A Rapp model cannot follow class-AB gain expansion.
      - medium
