@@ -94,7 +94,7 @@ The findings and their state are listed below.
      - medium
      - No drive sweeps on the whole amplifier; damped supply lead;
        per-testbench CPU budgets.
-     - CPU table of the datasheet, section 12; the whole sign-off run timed.
+     - CPU table of the datasheet, section 14; the whole sign-off run timed.
      - Met: on the extracted core one carrier run takes 36 s of CPU, startup 60 s, stability 3.7 s and network 1.1 s (CPU table of the datasheet, section 14); the whole sign-off run of the amplifier about 7 min on 8 cores.
    * - 9
      - A Rapp model cannot follow class-AB gain expansion.
@@ -112,7 +112,7 @@ The findings and their state are listed below.
      - Rows on the 2f0 and 3f0 loads across the band.
      - network rows load_z2 (at most 14 ohm) and load_z3 (at least
        60 ohm) at 2.1/2.4/2.7 GHz, every corner.
-     - Open: abs(Z2) up to 23.5 ohm and abs(Z3) down to 35.3 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 10.
+     - Open: abs(Z2) up to 22.8 ohm and abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 10.
    * - R2
      - RFIN is rated to +3 dBm, but stress was checked at the rated drive
        only.
@@ -120,7 +120,7 @@ The findings and their state are listed below.
      - Stress rows at +3 dBm at fast_cold across the band.
      - carrier rows vds_peak_overdrive, driver_vds_overdrive,
        driver_vgd_overdrive.
-     - Partly met: power device 4.53 V and driver Vgd 2.05 V met; driver Vds open at 2.32 V.
+     - Partly met: power device 4.58 V and driver Vgd 1.98 V met; driver Vds open at 2.25 V.
    * - R3
      - The coil model's DC resistance equals its 2.4 GHz ESR, and the
        driver's drain level rested on the feed coil's 36 ohm.
