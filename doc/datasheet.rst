@@ -127,7 +127,7 @@ that the generator draws for its fingers, and mult equals m.
 
 Ld and Cds resonate at 2f0 (Ld = 1/(4 w0^2 Cds)), and L2 with C2 is
 series-resonant at 2f0. Ld is tuned on the drain capacitance of the drawn
-power stage, 0.565 pF at tt (0.525 to 0.637 pF over the corners, power
+power stage, 0.579 pF at tt (0.536 to 0.654 pF over the corners, power
 stage testbench, extracted), against 0.43 pF on the schematic. That gives
 Ld = 2.4 nH; L2 = 1.85 nH and C2 = 0.59 pF (m = C2/Cds = 1.04) are kept,
 because a C2 scaled with Cds (0.70 pF with 1.57 nH) widened gamma to 0.28
@@ -404,8 +404,8 @@ of each configuration, section 14).
 ============  ===========  =======  ============  ============================
 Cell          Size (um)    Wiring   Row           tt / slow_hot / fast_cold
 ============  ===========  =======  ============  ============================
-power_stage   93 x 29      353 fF   Cds (pF)      0.565 / 0.525 / 0.637
-driver        122 x 89     1133 fF  gain (dB)     10.97 / 11.87 / 9.69
+power_stage   93 x 29      358 fF   Cds (pF)      0.579 / 0.536 / 0.654
+driver        122 x 89     1133 fF  gain (dB)     11.28 / 12.18 / 9.98
 ============  ===========  =======  ============  ============================
 
 Extraction here is capacitance only, so no extracted row sees the
@@ -508,11 +508,12 @@ driver_gain      drawn driver's small-signal gain into the interstage and the
 ===============  ==============================================================
 
 The figures of sections 4 to 10 come from the sign-off run ``signoff run
-signoff/ccf_pa.toml`` on commit RUNCOMMIT of 2026-12-20 (SIGNOFF OPEN),
+signoff/ccf_pa.toml`` on commit 9312349 of 2026-12-20 (SIGNOFF OPEN),
 and those of section 11 from ``signoff run signoff/power_stage.toml`` and
 ``signoff run signoff/driver.toml`` on the same commit (SIGNOFF PASS each).
-The three runs took WHOLETIME of wall time together on 8 cores, with the
-planted faults.
+They ran in CI's own script, ``.ci/run``, on a clean clone with an empty
+HOME; with the installs, the tests, the layout and the planted faults it
+took 8 min 17 s of wall time (48 min of CPU) on 8 cores.
 
 The CPU time of one run of each step at tt, measured by ``make cpu`` on
 this build machine, is listed below (a benchmark, not a timed test). The

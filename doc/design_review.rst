@@ -141,7 +141,7 @@ The findings and their state are listed below.
        at most 30 x 30 um, the generator's junction geometry, mult = m;
        Ld retuned on the drain capacitance.
      - LVS of power_stage and driver; power_stage row cds; network rows.
-     - Met: both cells match in LVS; extracted Cds 0.525 to 0.637 pF;
+     - Met: both cells match in LVS; extracted Cds 0.536 to 0.654 pF;
        Ld 2.4 nH. ngspice drops m on the fixed-width cells, so their
        parallel units are written one per line (design failures, 22).
    * - R5

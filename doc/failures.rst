@@ -240,7 +240,8 @@ were drawn; the extraction now supplies the wiring.
 28. Extracted drain and gate capacitance
 ----------------------------------------
 
-The drawn power stage carries 0.565 pF on its drain at tt against 0.43 pF
+The drawn power stage carried 0.565 pF on its drain at tt (power stage
+testbench, extracted, with the 220 ohm Rg of the time) against 0.43 pF
 on the schematic (117 fF to VSS, 54 fF to the gate, most of it inside the
 finger array). Before retuning, the network testbench gave abs(gamma) of
 0.262 at slow_cold, 2.7 GHz, the gate conductance fell to -0.14 mS at

@@ -1,13 +1,7 @@
 # ==============================================================================
-# power_stage.tcl  Layout of the power stage of ccf_pa (Magic, SKY130)
+# power_stage.tcl  Layout of the common-source power stage
 # ==============================================================================
-# Draws the cell power_stage of circuits/power_stage.spice from the kit's
-# device generators and writes power_stage.gds in the current folder:
-#   make build/gds/power_stage.gds
-# It prints the resistance of the drain bus, the source bus and the gate, all
-# computed from the sizes below, and stops with no GDS if a bus is over
-# 0.1 ohm.
-#
+
 # Floor plan (x to the right, y up, um; the array is centred on x = 0):
 #
 #   drain bus D, met3 + met4, over the upper half of the fingers and beyond
@@ -18,7 +12,7 @@
 #   p-tap ring ................................................... bottom side
 #   source bus VSS, met3 + met4, over the lower half of the fingers and below
 #   Rg (VG above, GI below), centred
-#   13 stopper units: GI bar over their upper pads, G bar under their lower
+#   15 stopper units: GI bar over their upper pads, G bar under their lower
 #   G (met2) and VG (met2) at the bottom edge
 #
 # Every group has its drain strips inside and sources at both ends; the
