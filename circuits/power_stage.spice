@@ -46,6 +46,6 @@ xm    D   GI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.595 pd
 * idle current follows the power device across the die.
 xmr   VG  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=2.9   pd=10.29 ps=20.58 m=2 mult=2
 
-* dummies at the ends of each group
+* dummies at the array ends and beside the replica
 xdum  VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9  as=2.9   pd=20.58 ps=20.58 m=4 mult=4
 .ends power_stage
