@@ -258,6 +258,12 @@ otherwise.
      - not measured
      - The behavioural model and its testbench are not built yet.
 
+Two budgets of the plan are exceeded by the present design, each to buy
+output at the slow corners. The power stage idles at 10.3 mA at tt (6.8 to
+11.4 mA over the corners) where the plan gave 3 to 6 mA, and the driver and
+bias draw 22 mA at tt (40 mW at the rated drive) where the plan gave 20 mW.
+The total stays within 110 mW at tt (102.0 mW at 2.25 GHz).
+
 10.1 Driver and gate network
 ----------------------------
 
