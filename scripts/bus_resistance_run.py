@@ -44,6 +44,7 @@ def add_resistances(cells, ohms):
     lines = cells.splitlines()
     start = next(i for i, line in enumerate(lines) if line.startswith(".subckt power_stage "))
     end = next(i for i in range(start, len(lines)) if lines[i].startswith(".ends"))
+    fingers = 0
     for i in range(start + 1, end):
         fields = lines[i].split()
         if len(fields) > 5 and fields[5] == "sky130_fd_pr__nfet_g5v0d10v5" and fields[2] == "gi":
@@ -51,6 +52,9 @@ def add_resistances(cells, ohms):
                              for node in fields[1:4:2])
             fields[1:4] = [drain, "GI_POLY", source]
             lines[i] = " ".join(fields)
+            fingers += 1
+    if fingers == 0:
+        sys.exit("bus_resistance_run: no power-device finger on net gi in the extracted netlist")
     lines[end:end] = [f"r_drain_bus  D_BUS   D   {ohms['drain']}",
                       f"r_source_bus VSS_BUS VSS {ohms['source']}",
                       f"r_gate       GI_POLY gi  {ohms['gate']}"]
