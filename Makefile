@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check deps test layout layout-plot signoff pending waveforms cpu tables bracket crossings \
+.PHONY: sim check deps test layout layout-plot signoff pending waveforms band drive cpu tables bracket crossings \
         bus-run clean
 
 # ------------------------------------------------------------------------------
@@ -86,6 +86,16 @@ waveforms: $(VENV)/.done layout
 	  cp build/waveforms/run_$$freq/spec/carrier/tt_*/carrier*.* build/waveforms/$$freq/ || exit 1; \
 	done
 	$(PYTHON) scripts/drain_waveforms.py build/waveforms doc
+
+# Pout and PAE from 2.0 to 2.8 GHz at tt and slow_hot, three runs at a time
+band: $(VENV)/.done layout
+	$(PYTHON) scripts/band_curves.py build/band doc
+
+# The model testbench at typical: the drive sweep with the fitted model
+drive: $(VENV)/.done layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/drive > /dev/null; \
+	  test -s build/drive/spec/model/tt/sweep.csv
+	$(PYTHON) scripts/drive_curves.py build/drive/spec/model/tt doc/drive.png
 
 # Tables of the last whole sign-off run
 tables: $(VENV)/.done

@@ -50,6 +50,14 @@ def harmonics(t, v_drain, i_drain, f0, cds, end=None):
     return rows
 
 
+def harmonic_dbc(t, v_out, f0, k):
+    """Harmonic k of the output against its fundamental, in dB."""
+    v = spectrum.phasors(t, v_out, f0, (1, k), WINDOW_PERIODS)
+    if abs(v[1]) == 0 or abs(v[k]) == 0:
+        raise TraceError(f"output fundamental or harmonic {k} is exactly zero")
+    return 20 * math.log10(abs(v[k]) / abs(v[1]))
+
+
 def evaluate(t, traces, f0, vdd, vdd_pa, cds, gain_ss_db):
     start, end = spectrum.window(t, f0, WINDOW_PERIODS)
 
@@ -84,6 +92,8 @@ def evaluate(t, traces, f0, vdd, vdd_pa, cds, gain_ss_db):
         "idd_pa_dc_ma": 1e3 * float(np.mean(-traces[VDD_PA_CURRENT][in_window])),
         "idd_pa_peak_ma": 1e3 * spectrum.peak(t, i_drain, start, end),
         "settle_db": spectrum.settle_db(t, traces[OUTPUT], f0, WINDOW_PERIODS),
+        "h2_dbc": harmonic_dbc(t, traces[OUTPUT], f0, 2),
+        "h3_dbc": harmonic_dbc(t, traces[OUTPUT], f0, 3),
         "cds_pf": cds * 1e12,
     }
     for k, row in rows.items():

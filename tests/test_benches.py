@@ -87,6 +87,19 @@ def test_carrier_known_answers(jittered_time):
     assert figures["settle_db"] < 1e-3
 
 
+def test_carrier_output_harmonics_dbc(jittered_time):
+    t = jittered_time(F0, 40, 300)
+    wt = W0 * t
+    traces = carrier_traces(t)
+    traces[carrier.OUTPUT] = (2.0 * np.sin(wt + 0.3) + 0.2 * np.cos(2 * wt - 1.1)
+                              + 0.05 * np.sin(3 * wt + 2.0))
+    figures = carrier.evaluate(t, traces, F0, 1.8, 2.1, 0.5e-12, 15.0)
+
+    assert figures["h2_dbc"] == pytest.approx(20 * math.log10(0.2 / 2.0), abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(20 * math.log10(0.05 / 2.0), abs=0.01)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(2.0 ** 2 / (2 * 50) / 1e-3), abs=0.01)
+
+
 def test_carrier_capacitance_matters(jittered_time):
     t = jittered_time(F0, 40, 300)
     traces = carrier_traces(t)
@@ -104,15 +117,19 @@ def test_carrier_drain_current_signs(jittered_time):
     assert np.allclose(carrier.drain_current(traces), port)
 
 
-def test_carrier_missing_trace(tmp_path, jittered_time):
+@pytest.mark.parametrize("name, pattern", [
+    (carrier.MATCH_COIL, "xls"),
+    (carrier.OUTPUT,     "rfout"),
+])
+def test_carrier_missing_trace(tmp_path, jittered_time, name, pattern):
     t = jittered_time(F0, 40, 50)
     traces = carrier_traces(t)
-    del traces[carrier.MATCH_COIL]
+    del traces[name]
     write_table(tmp_path / "carrier.dat", ("time", t), traces)
     (tmp_path / "carrier_op.txt").write_text(
         "freq = 2.4e9\nvdd = 1.8\nvdd_pa = 2.1\ncds_pf = 0.5\n"
         "gain_ss_db = 15\nidle_pa_ma = 4\n")
-    with pytest.raises(TraceError, match="xls"):
+    with pytest.raises(TraceError, match=pattern):
         carrier.main(str(tmp_path))
 
 
