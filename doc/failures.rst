@@ -137,7 +137,7 @@ dropped 0.6 V at every corner (body effect), and a VDD-tracking driver bias
 lowered the drain DC by 0.12 V while the swing grew by 0.14 V. Both were
 removed. A longer drain feed and more idle current behind the driver
 lowered the fast_cold peak from 2.42 to 2.30 V (carrier, schematic). The
-row stays open (datasheet, section 10).
+row stays open (datasheet, section 12).
 
 17. Power-up figure read as a unit error
 ----------------------------------------
@@ -257,3 +257,43 @@ amplifier 16 min on 8 cores. The carrier now settles for 60 periods at 100
 points a period (figures within 0.01 dB and 0.01 V of the longer run at tt),
 the enable record ends 1.1 us after the edge and the 100 us ramp runs with
 a 20 ns step; the whole run takes about 7 min.
+
+30. Ghorbani law on the whole amplifier
+---------------------------------------
+
+The plan's AM-AM law x1 A^x2/(1 + x3 A^x2) + x4 A, with an AM-PM law of the
+same form, fitted the tt drive sweep of the model testbench (extracted
+core) within 0.07 dB rms, yet put the output 1 dB compression point at
+10.33 dBm against the transistors' 9.28 dBm. The amplifier's gain falls
+steadily from the smallest drive (21.7 dB at -20 dBm, 20.5 dB at -10 dBm),
+so the 1 dB point lies where the gain moves only 0.15 dB per dB of drive,
+and an error of 0.15 dB in the law's gain moves it by 1 dB. The quarter
+finger fault gave 1.25 dB. The law was replaced by a polynomial.
+
+31. Polynomial in the envelope between the steps
+------------------------------------------------
+
+A complex gain polynomial in the amplitude, G(A) = sum c_k A^k, met the
+tt sweep within 0.005 dB at its steps, but on a synthetic class-AB curve
+that saturates flat it swung 0.3 dB between the steps near the top, and
+without an anchor it moved up to 2.7 dB between zero drive and the lowest
+step, where a third of a shaped signal's samples lie. A polynomial in A^2
+could not follow the gain's fall in proportion to A (1.0 dB OP1dB error
+at order 10), and one in the drive level in dB swung by several dB below
+the sweep. The model now fits ln G, whose real part is the gain in nepers
+and whose imaginary part is the phase, as a polynomial of order 9 in A,
+anchored at A = 0 by the small-signal gain from an AC analysis at the same
+bias: within 0.05 dB between the steps and below the sweep on the
+synthetic curves, and 0.002 to 0.048 dB OP1dB error on the four corners.
+
+32. Model fault voided at the slow corners
+------------------------------------------
+
+With the power device's fingers at a quarter, the model first refused any
+input above the sweep's +3 dBm. At slow_hot and slow_cold it could not
+give 4 dBm of average output within that drive, so the EVM run failed
+instead of measuring, and a voided run is no catch. Above the sweep the
+model now holds the output amplitude and phase of its top step, as a
+saturated stage does, and the EVM is measured at every corner (-12.4 to
+-24.6 dB). The peak input that the EVM signal needs is printed and held
+to the rated +3 dBm by the row evm_drive.

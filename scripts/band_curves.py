@@ -2,11 +2,6 @@
 # ==============================================================================
 # band_curves.py  Psat and PAE against frequency, two corners
 # ==============================================================================
-"""Run the carrier testbench at the rated drive from 2.0 to 2.8 GHz at tt and
-slow_hot, then draw Pout and PAE against frequency and write their table.
-
-usage: band_curves.py BUILD_FOLDER OUT_FOLDER
-"""
 
 import csv
 import shutil
@@ -204,7 +199,7 @@ def write_table(results, commit, path):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: band_curves.py BUILD_FOLDER OUT_FOLDER")
     build, out = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
     build.mkdir(parents=True, exist_ok=True)
     commit = revision()
