@@ -142,10 +142,11 @@ def _curve(pin_dbm, others, least):
 def fit(pin_dbm, pout_dbm, phase_deg, gain_small):
     """Fit ln G to a drive sweep and the small-signal gain.
 
-    gain_small is v/a of the AC analysis at the same bias; it pins the gain
-    below the lowest drive, where a third of a shaped signal's samples lie.
-    Each point weighs the same in dB and in radians. Fails if the gain misses by more than FIT_RMS_LIMIT_DB rms
-    or the phase by more than FIT_RMS_LIMIT_DEG rms.
+    gain_small is v/a of the AC analysis at the same bias. It pins the gain
+    below the lowest drive, where about a third of a shaped signal's samples
+    lie at 4 dBm. Each point weighs the same in dB and in radians. Fails if
+    the gain misses by more than FIT_RMS_LIMIT_DB rms or the phase by more
+    than FIT_RMS_LIMIT_DEG rms.
     """
     pin_dbm, pout_dbm, phase_deg = _curve(
         pin_dbm, {"pout_dbm": pout_dbm, "phase_deg": phase_deg}, MINIMUM_ROWS)

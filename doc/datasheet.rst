@@ -6,7 +6,8 @@ ccf_pa: 2.4 GHz continuous class-F PA, SKY130
 ==============
 
 ccf_pa is a single-ended 2.4 GHz power amplifier for the transmitter of a
-low-power SKY130 transceiver. A resistive-feedback common-source driver on
+low-power SKY130 transceiver. It gives 13 dBm or more into 50 ohm from 2.1
+to 2.7 GHz at every corner. A resistive-feedback common-source driver on
 nfet_01v8 drives an 800 um common-source power device on nfet_g5v0d10v5
 through a high-pass L-match interstage. The drain sees a series-parallel
 harmonic-tuned load: Ld resonates with the drain capacitance Cds at 2f0,
@@ -14,33 +15,110 @@ and L2 with C2 forms a series resonance at 2f0, so the second harmonic is
 held low and the third is high near the band centre. A match with its own
 dispersion brings 50 ohm to about 41 ohm at the drain. A self-biased
 constant-gm mirror sets the power device's gate bias and the driver's
-supply current, and switches the amplifier with EN.
+supply current, and switches the amplifier with EN. The IP has no logic,
+and EN is a static level.
 
-The power stage and the driver are drawn in Magic from the kit's device
-generators (section 11). Every figure in this datasheet comes from ngspice
-45 with the SKY130 models, and is marked by its source: extracted (the
-power stage and driver simulated from their capacitance-only extraction,
-the bias, coils and passive blocks from their schematic), schematic (every
-block from its schematic), or a numerical model where one is named. No
-figure comes from the behavioural model, which is not built yet.
+The block diagram is shown below. The power stage and the driver form the
+drawn core (section 13); the bias, the coils and the passive networks are
+schematic blocks whose parts the integrator places (section 3).
+
+::
+
+                         VDD (1.62 to 1.98 V)                      VDD_PA (1.9 to 2.3 V)
+                           |                                             |
+   RFIN --[input_match]--[driver]--DRV--[interstage]--G--[power_stage]--D--[output_network]-- RFOUT
+                           |                             |                (Ld, L2-C2, match,
+   EN ----[bias]-------- VBD (driver reference)          VG (gate bias)    supply bypass)
+
+Every figure in this datasheet comes from ngspice 45 with the SKY130
+models and is marked by its source: extracted (the power stage and driver
+simulated from their capacitance-only extraction, the bias, coils and
+passive blocks from their schematic), schematic (every block from its
+schematic), or model (the behavioural model of section 11, fitted to an
+extracted drive sweep).
 
 2. Ports
 ========
 
 The IP has six ports, listed in the order of the ccf_pa subcircuit.
 
-======  =========  =======================  ==========================================
-Port    Direction  Range                    Function
-======  =========  =======================  ==========================================
-RFIN    input      50 ohm, up to +3 dBm     carrier input, matched by the driver
-RFOUT   output     50 ohm                   output, DC-blocked
-EN      input      1.8 V CMOS level         high: amplifier on; low: sleep
-VDD     supply     1.62 to 1.98 V           driver and bias
-VDD_PA  supply     1.9 to 2.3 V             power-stage drain through Ld
-VSS     ground                              common ground and substrate
-======  =========  =======================  ==========================================
+======  =========  ===============================  ===========================================
+Port    Direction  Level                            Function
+======  =========  ===============================  ===========================================
+RFIN    input      50 ohm, DC-blocked, -20 to       carrier input; 0 dBm available is the
+                   +3 dBm available                 rated drive
+RFOUT   output     50 ohm load, DC-blocked          output, 13 dBm or more at the rated drive
+EN      input      static CMOS level, 0 V or VDD    high: amplifier on; low: sleep
+VDD     supply     1.62 to 1.98 V, 22 mA at tt      driver and bias
+                   (12 to 27 mA over the corners)
+VDD_PA  supply     1.9 to 2.3 V, 10.3 mA idle and   power-stage drain through Ld
+                   30 mA at the rated drive at tt
+                   (26 to 32 mA over the corners)
+VSS     ground                                      common ground and substrate
+======  =========  ===============================  ===========================================
 
-3. Operating conditions
+EN is driven through 100 ohm in every testbench; its switching threshold
+was not characterised. In sleep the supplies draw 0.13 uA at most at the
+four corners, and up to 10.7 uA at the fast, hot crossings (startup
+testbench of the sign-off run). The input match was designed for the driver's gate
+at the rated drive, and the input return loss was not measured.
+
+3. Application circuit
+======================
+
+The drawn core holds the driver and the power stage. The coils, the MIM
+capacitors of the matching networks, the supply bypass and the bias stay
+schematic blocks and must be placed with the core as shown below. Every
+coil is lumped with a Q of 10 at 2.4 GHz (section 7).
+
+::
+
+                             VDRV (from the drawn driver)          VDD_PA (1 nH, 0.1 ohm lead)
+                               |                                     |
+                             24 nH                                   +-------+---------------+
+                               |                                     |       |               |
+   RFIN --||--UUU--[driver]----+ DRV --||--+-- G --[power_stage]-- D   Ld    40 pF      2 ohm, 100 pF
+         9 pF 4 nH  (drawn)         3.6 pF |        (drawn)        |  2.4 nH  to VSS     to VSS
+                                           |                       |    |
+                                        2.35 nH                    +----+
+                                           |                       |
+                                        19.8 pF                    +--UUU--+--||---UUU-- RFOUT
+                                           |                       | 0.8 nH | 1.2 pF 2.38 nH
+                                          VSS                      |        |
+                                                                1.85 nH   0.34 pF
+                                                                   |        |
+                                                                0.59 pF    VSS
+                                                                   |
+                                                                  VSS
+
+The parts outside the drawn core are listed below with the subcircuit that
+holds each.
+
+==============  ===============  ==========================  ==========================================
+Block           Part             Value                       Kit device or model
+==============  ===============  ==========================  ==========================================
+input_match     DC block         9 pF                        5 x cap_mim_m3_1 30 x 30 um
+input_match     series coil      4 nH                        lumped coil, Q 10
+interstage      drain feed       24 nH                       lumped coil, Q 10
+interstage      series C         3.6 pF                      2 x cap_mim_m3_1 30 x 30 um
+interstage      gate coil        2.35 nH                     lumped coil, Q 10
+interstage      AC ground        19.8 pF                     11 x cap_mim_m3_1 30 x 30 um
+output_network  Ld               2.4 nH                      lumped coil, Q 10
+output_network  L2, C2           1.85 nH, 0.59 pF            coil; cap_mim_m3_1 17.07 x 17.07 um
+output_network  match            0.8 nH, 0.34 pF, 1.2 pF,    coils; cap_mim_m3_1 12.95 and 24.34 um
+                                 2.38 nH
+output_network  supply bypass    40 pF                       22 x cap_mim_m3_1 30 x 30 um
+output_network  lead damper      2 ohm and 100 pF            res_generic_nd; 55 x cap_mim_m3_1
+bias            VG decoupling    2.5 pF                      cap_mim_m3_1
+==============  ===============  ==========================  ==========================================
+
+Every testbench feeds VDD_PA through a 1 nH, 0.1 ohm package lead, and the
+damper holds the lead's ringing against the 40 pF bypass. VDD is fed
+without a lead; a lead on VDD was not simulated. The driver's supply node
+VDRV has 10.8 pF to VSS inside the drawn driver. The transceiver must give
+RFIN a 50 ohm source and RFOUT a 50 ohm load; other loads were not run.
+
+4. Operating conditions
 =======================
 
 The four sign-off corners are listed below. The MIM capacitors and
@@ -59,11 +137,11 @@ The rated drive is 0 dBm of available power at RFIN. At 2.4 GHz and tt
 the gain there is compressed by 6.8 dB from its small-signal value
 (extracted), so 0 dBm is the saturated condition of every carrier figure.
 
-4. Electrical characteristics
+5. Electrical characteristics
 =============================
 
 The table below is spec/table.md of the sign-off run ``signoff run
-signoff/ccf_pa.toml`` named in section 14, extracted (its verdict: SIGNOFF
+signoff/ccf_pa.toml`` named in section 16, extracted (its verdict: SIGNOFF
 OPEN). signoff marks every row "on the schematic" because the bias and the
 coils stay schematic; the power stage and the driver in every row are their
 extracted netlists. Rows marked stretch gate nothing. The worst value over
@@ -80,7 +158,73 @@ In the ten mismatch samples of the carrier at tt and 2.4 GHz the power
 stage idles at 9.65 to 11.03 mA (10.27 mA without mismatch), the output
 lies between 15.08 and 15.28 dBm and PAE between 31.2% and 31.8%.
 
-5. Blocks
+The rows still missed are pae_band, driver_vds, driver_vds_overdrive,
+load_z2 and load_z3. Their best figures and recorded attempts are in
+section 12, and they stand in ``signoff/pending``, which CI prints. The
+following is not checked by any row: the input return loss, the EN
+threshold, a lead or ripple on VDD, loads other than 50 ohm, memory effects
+in modulated operation (the model is memoryless), the resistance of the
+wiring in the extracted cells (section 13 gives it by hand and one run), and
+the coils and MIM capacitors as drawn parts.
+
+6. Typical curves
+=================
+
+6.1 Output, gain and PAE against drive
+--------------------------------------
+
+The figure below shows the output power, gain and PAE of the whole
+amplifier at 2.4 GHz and tt against the available input power, with the
+behavioural model's AM-AM and AM-PM over the transistors'. It is made by
+``make drive`` from the model testbench's drive sweep (extracted core,
+section 11) on the commit named in its title.
+
+.. image:: drive.png
+
+The gain falls steadily from the smallest drive, so the output 1 dB
+compression point (dotted, 9.28 dBm) lies about 6 dB below the saturated
+output at tt.
+
+6.2 Output and PAE against frequency
+------------------------------------
+
+The figure and table below give the output power, gain, PAE and the second
+and third harmonics at RFOUT at the rated drive from 2.0 to 2.8 GHz at tt
+and slow_hot. They are made by ``make band`` from 18 runs of the carrier
+testbench (extracted core) on the commit named in the table.
+
+.. image:: band.png
+
+.. include:: band.rst
+
+6.3 Drain waveforms
+-------------------
+
+The figure shows the drain voltage and the intrinsic drain current
+(rebuilt from its f0, 2f0 and 3f0 content, Cds de-embedded) over two
+periods at 2.1, 2.4 and 2.7 GHz, tt, at the rated drive. Gamma moves from
++0.10 at 2.1 GHz through -0.05 at 2.4 GHz to -0.15 at 2.7 GHz (network
+table of section 8), so these are the ends and the centre of its range at
+tt. The figure and the table below are made by ``make waveforms`` from
+three carrier runs, extracted.
+
+.. image:: drain_waveforms.png
+
+.. include:: drain_harmonics.rst
+
+6.4 Harmonics at RFOUT
+----------------------
+
+The second and third harmonics at RFOUT at the rated drive, from the
+carrier testbench of the sign-off run (section 5), are listed in the first
+carrier table of section 5 for 2.1 to 2.7 GHz at tt, and in the table of
+section 6.2 for 2.0 to 2.8 GHz at tt and slow_hot. The second harmonic lies
+between -32.0 and -19.9 dBc and the third between -24.6 and -21.2 dBc
+from 2.1 to 2.7 GHz at tt. The
+output network has no harmonic filter beyond the L2-C2 trap and the match;
+a transceiver that needs lower harmonics must add its own filter.
+
+7. Blocks
 =========
 
 Each block is a SPICE subcircuit in ``circuits/``, with the reason for
@@ -122,7 +266,7 @@ _2p85 and _5p73), and every drawn unit is at least 0.51 um long. MIM units
 are at most 30 x 30 um, every MOS carries the junction areas and perimeters
 that the generator draws for its fingers, and mult equals m.
 
-6. Harmonic-tuned load
+8. Harmonic-tuned load
 ======================
 
 Ld and Cds resonate at 2f0 (Ld = 1/(4 w0^2 Cds)), and L2 with C2 is
@@ -135,11 +279,11 @@ at slow_cold, 2.7 GHz. The match is a series 0.8 nH coil from the drain, a
 shunt 0.34 pF capacitor, and a series 1.2 pF and 2.38 nH section to RFOUT.
 The series L-C section falls in reactance with frequency and cancels most
 of the tank's susceptance slope, so abs(gamma) stays within 0.223 over the
-band at every corner (network testbench, run of section 4, extracted).
+band at every corner (network testbench, run of section 5, extracted).
 
 The network testbench gives the loads seen by the intrinsic drain current,
 with the device's drain capacitance from its operating point across the
-network. Its figures from the run of section 4 are listed below.
+network. Its figures from the run of section 5 are listed below.
 
 .. include:: tables/network.rst
 
@@ -147,19 +291,7 @@ Gamma is the CCF parameter of the fundamental load,
 Z1 = (2/sqrt(3)) R + j R gamma (Ali et al., IEEE TCAS-I 2019, section II,
 eq. 2); an inductive load gives a positive gamma.
 
-7. Drain waveforms
-==================
-
-The figure shows the drain voltage and the intrinsic drain current
-(rebuilt from its f0, 2f0 and 3f0 content, Cds de-embedded) over two
-periods at 2.1, 2.4 and 2.7 GHz, tt, at the rated drive. It and the table
-below are made by ``make waveforms`` from three carrier runs, extracted.
-
-.. image:: drain_waveforms.png
-
-.. include:: drain_harmonics.rst
-
-8. Bias, enable and start-up
+9. Bias, enable and start-up
 ============================
 
 A beta-multiplier core in weak inversion (K = 4) sets about 22 uA a branch.
@@ -173,7 +305,7 @@ and VG is within about 0.1 to 0.2 V of its final value.
 
 The startup testbench steps EN through a 100 ps edge from an operating
 point with EN low, and also ramps both supplies over 1 us and 100 us with
-EN tied high. Its figures from the run of section 4 are listed below.
+EN tied high. Its figures from the run of section 5 are listed below.
 
 .. include:: tables/startup.rst
 
@@ -189,8 +321,8 @@ startup_hot_fast). The planted fault that disconnects the kick device reads
 output stays at the simulator's floor, so no oscillation starts at
 quiescent bias.
 
-9. Stability
-============
+10. Stability
+=============
 
 The power device's Cgd is not neutralized. A 201 ohm gate bias resistor
 holds the device's own negative input conductance near 1.3 to 1.5 GHz, and
@@ -201,17 +333,84 @@ rows run with the 6.6 ohm alone. The stability testbench
 gives Rollett K and abs(Delta) of the whole amplifier from 0.1 to 8 GHz at
 quiescent bias, and the minimum real part of the admittance into the
 power-stage gate, measured on a copy of the power stage with its own
-output network and load. Its figures from the run of section 4 are listed
+output network and load. Its figures from the run of section 5 are listed
 below.
 
 .. include:: tables/stability.rst
 
-10. Open rows
+11. Behavioural model
+=====================
+
+The model (``ccf_pa.model``) is a memoryless AM-AM and AM-PM model of the
+whole amplifier at 2.4 GHz, from a 50 ohm source into a 50 ohm load at
+RFOUT, at the corner's supplies and temperature. With a the incident wave
+of the source (peak volts, so that the available power is
+abs(a)^2/(2 x 50 ohm)), v the voltage at RFOUT and A = abs(a), it is
+
+::
+
+    v    = a G(A)
+    ln G = sum_k c_k T_k(2 A/a_max - 1),   k = 0 to 9
+
+The real part of ln G is the gain in nepers (AM-AM) and the imaginary part
+the phase (AM-PM), each a polynomial of order 9 in the envelope amplitude,
+written in Chebyshev polynomials T_k over the fitted range up to a_max.
+Above a_max the output holds the amplitude and phase of the top step.
+
+The model testbench fits the coefficients at each corner from one
+simulation of the whole amplifier, extracted core, at 2.4 GHz: a
+stepped-amplitude transient from -20 to +3 dBm available input in 1 dB
+steps (60 periods at the first step, then 14 periods a step, each measured
+over its last ten periods, 100 points a period), and an AC analysis at the
+same bias that gives the small-signal gain, the point A = 0. The fit is a
+linear least-squares fit of ln G, in which every step weighs the same in dB
+and in radians. It fails if the gain misses by more than 0.05 dB rms or the
+phase by more than 0.5 degrees rms, and a failed simulation or fit fails
+the testbench.
+
+The output 1 dB compression point is taken on the transistors' steps and
+on the model's curve (0.01 dB grid) over the same sweep, each referred to
+the gain at the lowest drive, and row model_op1db compares them. The model
+is fitted to the same sweep that it is compared with, so the row measures
+how well the law follows the transistors between and at the steps, not a
+prediction at another condition.
+
+EVM is taken through the model with 4096 64-QAM symbols from a generator
+seeded with 2024, root-raised-cosine shaping with roll-off 0.35 at 8
+samples a symbol, applied in the frequency domain to the periodic
+sequence, the input scaled for 4 dBm average output, the same filter as
+the matched filter, and a least-squares complex gain. Because the model is
+memoryless, the EVM holds for any symbol rate, and the memory of the bias
+networks, the supply lead and the coils is not in it. The peak input that
+the signal needs is held to the rated +3 dBm by row evm_drive.
+
+The figures of the model testbench in the sign-off run (section 5) are
+listed below. The small-signal gain and the transistors' OP1dB are
+extracted; the model's OP1dB, the fit and the EVM columns come from the
+model.
+
+.. include:: tables/model.rst
+
+The fitted coefficients of the same run are listed below, as the real and
+imaginary parts of c_k (ln G in nepers and radians) with a_max = 0.4465 V.
+
+.. include:: tables/model_parameters.rst
+
+The planted fault that types the power device's fingers at a quarter, in
+the schematic and the layout script alike, leaves the small-signal gain
+6.1 to 7.8 dB lower and the output 1 dB compression point between -1.4
+and +0.6 dBm. Its EVM in the same CI run is -17.2 dB at tt, -14.9 dB at
+slow_hot, -12.4 dB at slow_cold and -24.6 dB at fast_cold, so the row evm
+fails at every corner by a measured figure. At slow_hot and slow_cold the
+signal then needs peaks of +3.0 and +9.2 dBm, where the model holds its
+top step beyond the sweep.
+
+12. Open rows
 =============
 
 The rows below are not met and stand in ``signoff/pending``. Each was
 worked in several recorded attempts; the best figure and the reason are
-given. Figures are extracted, from the run of section 4, unless named
+given. Figures are extracted, from the run of section 5, unless named
 otherwise.
 
 .. list-table::
@@ -225,7 +424,7 @@ otherwise.
      - 28.5% at 2.1 GHz, 28.2% at 2.7 GHz (tt)
      - The driver takes 40 mW at the rated drive, because its drain sits
        near 0.9 V and the rest of VDD is dropped in its supply, and the
-       slow corners need its full current (section 10.1). Before drawing,
+       slow corners need its full current (section 12.1). Before drawing,
        the kept design gave 29.8% and 32.3% on the schematic. The drawn
        cells, and the larger driver reference that slow_cold needed after
        them, took 1.3 and 4.1 points, mostly through 54 fF of drawn
@@ -237,7 +436,7 @@ otherwise.
        follow the corner: the slow_cold output needs a 200 uA reference
        (12 mA in the driver there), which puts 27 mA in the driver at
        fast_cold. At the crossings the peak reaches 2.36 V (ff, 85 C, 1.98
-       and 2.3 V). Every attempt of section 10.1 that held fast_cold below
+       and 2.3 V). Every attempt of section 12.1 that held fast_cold below
        2.2 V left slow_hot or slow_cold short of its output.
    * - load_z2, load_z3
      - abs(Z2) 22.8 ohm, abs(Z3) 32.1 ohm (fast_cold, 2.1 GHz)
@@ -254,9 +453,6 @@ otherwise.
        resonator. The carrier shows that within this reach the harmonic
        loads hardly move PAE or the drain peak. Closing both needs
        resonances that depend less on the MIMs, or coils of higher Q.
-   * - evm, model_op1db
-     - not measured
-     - The behavioural model and its testbench are not built yet.
 
 Two budgets of the plan are exceeded by the present design, each to buy
 output at the slow corners. The power stage idles at 10.3 mA at tt (6.8 to
@@ -264,7 +460,7 @@ output at the slow corners. The power stage idles at 10.3 mA at tt (6.8 to
 bias draw 22 mA at tt (40 mW at the rated drive) where the plan gave 20 mW.
 The total stays within 110 mW at tt (102.0 mW at 2.25 GHz).
 
-10.1 Driver and gate network
+12.1 Driver and gate network
 ----------------------------
 
 The attempts at a driver and gate network that burn less are listed below.
@@ -361,7 +557,7 @@ met the power device's 4.8 V budget (4.66 V, extracted), but not the 1.95 V
 at tt (2.05 to 2.12 V, extracted) nor the DC power of the first circuit
 (97 to 102 mW at tt against 95.8 mW).
 
-10.2 Coil law bracket
+12.2 Coil law bracket
 ---------------------
 
 The network, carrier and stability testbenches were run at every corner
@@ -380,7 +576,7 @@ conductance from 0.40 to 0.003 mS (fast_cold), abs(Z3) from 32.1 to
 13.47 dBm. Every locked row still holds with that coil except those already
 open, but the gate conductance has no margin left at fast_cold.
 
-11. Drawn core
+13. Drawn core
 ==============
 
 The power stage and the driver are drawn by two short Magic scripts,
@@ -405,7 +601,7 @@ dummies, and the seven groups of 18 pfet fingers of its supply mirror hold
 the mirror's diode between them with dummies, in an n-well tied to VDD.
 
 The cells and the figures of their own rows are listed below (signoff run
-of each configuration, section 14).
+of each configuration, section 16).
 
 ============  ===========  =======  ============  ============================
 Cell          Size (um)    Wiring   Row           tt / slow_hot / fast_cold
@@ -439,7 +635,7 @@ Its record is below.
 
 .. literalinclude:: bus_resistance.txt
 
-12. Crossings
+14. Crossings
 =============
 
 Each block's shortest testbench was run once at the crossings that the
@@ -454,41 +650,56 @@ ff, 85 C cases are kept as the row startup_hot_fast.
 
 .. include:: crossings.rst
 
-13. Port note
+15. Port note
 =============
 
 The load technique comes from the 25 to 35 GHz neutralized CCF PA of Ali
-et al. (IEEE TCAS-I, 2019), sections II and III.A. The following changed
-in the port from 65 nm at 30 GHz to SKY130 at 2.4 GHz.
+et al. (IEEE TCAS-I, 2019), sections II and III. That amplifier has a
+281.6 um device in 65 nm CMOS on a 1.1 V drain supply, a transformer
+between drain and gate with a tunable coupling coefficient, and Ld of
+76 pH at 30 GHz. The following changed in the port to SKY130 at 2.4 GHz,
+and why.
 
-* The tunable-coupling neutralization transformer is left out. At 2.4 GHz
-  Cgd is handled by the gate bias resistor and a series gate stopper, which
-  the stability rows prove. Without neutralization Cgd loads the drain, and
-  its share is part of the Cds that sets Ld.
-* The power device is the 5 V thick-oxide nfet_g5v0d10v5 at L = 0.5 um,
-  so the drain can swing to 5.0 V from a 1.9 to 2.3 V supply. The gamma
-  range comes from that stress limit: abs(gamma) at most 0.25 at every
-  corner and 0.2 at tt, where the paper allowed 0.4 from its own oxide
-  limit.
-* The tank and match are designed as the real shunt network at the drain.
-  The paper's equations (11) to (13) add the tuned network and the match in
-  series, and serve here only as a start. The first element of the match
-  is a series coil, so that no shunt capacitor shorts 3f0. The match has a
-  series L-C section of its own to flatten gamma over the band, and the
-  trap ratio m is 1.04 on the drawn drain rather than the 0.7 that places
-  the pole at 3f0, because the match moves the pole.
-* The drain load is about 41 ohm, where the paper used 14.9 ohm, because
-  the supply is higher and the target power lower.
-* Coils are lumped with Q = 10 at 2.4 GHz and a skin-effect law, far
-  below the paper's transformer, so the output network loses about 20% of
-  the drain power (a numerical model of the network with the first
-  circuit's values, not a simulation of the PA).
+* Frequency scaling of the tank and match. Every resonance moves from
+  about 30 GHz to 2.4 GHz, a factor of 12.5, so the product of each
+  resonator's L and C grows about 156 times. The drain capacitance does
+  not scale with it: the thick-oxide device of the needed width has
+  0.54 to 0.65 pF of extracted Cds, so Ld = 1/(4 w0^2 Cds) is 2.4 nH, and
+  L2 = 1.85 nH with C2 = 0.59 pF (m = C2/Cds = 1.02 at tt) forms the 2f0
+  series resonance. Ld is tuned on the extracted Cds of the drawn power
+  stage, because with the schematic's 0.43 pF the 2f0 resonance would
+  have fallen 14% low. The paper's equations (11) to (13) add the tuned network and the
+  match in series and serve only as a start; the match is designed against
+  the real shunt network at the drain, starts with a series coil so that
+  no shunt capacitor shorts 3f0, and carries a series L-C section of its
+  own that flattens gamma over the band.
+* The coils' Q. The paper's transformer coils are on an ultra-thick top
+  metal; here every coil is lumped with a Q of 10 at 2.4 GHz and a
+  skin-effect law (Q 13.5 and 16.8 at 2f0 and 3f0). The output network then
+  loses about 20% of the drain power, and the 2f0 short and 3f0 open are
+  softer than the paper's (the rows load_z2 and load_z3 stay open, section
+  12).
+* The power device and its supply. The 5 V thick-oxide nfet_g5v0d10v5 at
+  L = 0.5 um replaces the 65 nm core device, so the drain can swing to
+  5.0 V from a 1.9 to 2.3 V supply and 13 dBm is reached with a drain load
+  of about 41 ohm instead of the paper's 14.9 ohm.
+* The gamma range. The paper held abs(gamma) to 0.4 from its oxide stress
+  limit of about 1.35 VDD. Here the limit is the 5.0 V peak drain-source
+  voltage at fast_cold, the corner of highest supply (2.3 V). A CCF
+  waveform's peak grows with abs(gamma), so abs(gamma) is held to 0.25 at
+  every corner and 0.2 at tt. The peak reaches 4.66 V at fast_cold (section 5).
+* The neutralization transformer is left out. The coils are lumped,
+  uncoupled parts, and at 2.4 GHz the device's Cgd can be held by a 201 ohm gate bias resistor, which damps the device's own negative
+  input conductance near 1.3 to 1.5 GHz, and a series gate stopper of
+  8.7 ohm, which damps the negative conductance that the inductive drain
+  network causes from 5 to 8 GHz (section 10). Without neutralization Cgd
+  loads the drain, and its share is part of the Cds that sets Ld.
 * A driver stage is added, because the power device's gate needs 1.2 to
   1.5 V of swing (carrier, schematic, first cut) that a 50 ohm source at
   0 dBm cannot give.
 * The paper's differential outlook is kept for later work.
 
-14. Testbenches, runs and CPU time
+16. Testbenches, runs and CPU time
 ==================================
 
 Each testbench is a plain ngspice deck in ``benches/``, most with a Python
@@ -511,15 +722,24 @@ coil             Q of the coil model at f0, 2f0 and 3f0, and its DC resistance
 power_stage_cds  drawn power stage's drain capacitance at quiescent bias
 driver_gain      drawn driver's small-signal gain into the interstage and the
                  power-stage gate, and its idle current
+model            a command (benches/model.py): AC gain and a stepped-amplitude
+                 transient of the whole PA at 2.4 GHz from -20 to +3 dBm,
+                 the model fitted to them, its OP1dB and EVM
 ===============  ==============================================================
 
-The figures of sections 4 to 10 come from the sign-off run ``signoff run
-signoff/ccf_pa.toml`` on commit 9312349 of 2026-12-20 (SIGNOFF OPEN),
-and those of section 11 from ``signoff run signoff/power_stage.toml`` and
-``signoff run signoff/driver.toml`` on the same commit (SIGNOFF PASS each).
-They ran in CI's own script, ``.ci/run``, on a clean clone with an empty
-HOME; with the installs, the tests, the layout and the planted faults it
-took 8 min 17 s of wall time (48 min of CPU) on 8 cores.
+The figures of sections 5 and 7 to 11, and the open rows' best figures
+in section 12, come from the sign-off run ``signoff run
+signoff/ccf_pa.toml`` on commit 1c7aaef of 2026-12-21 (SIGNOFF OPEN, both
+planted faults caught), and those of section 13 from ``signoff run
+signoff/power_stage.toml`` and ``signoff run signoff/driver.toml`` on the
+same commit (SIGNOFF PASS each). They ran in CI's own script, ``.ci/run``,
+on a clean clone with an empty HOME; with the installs, the tests, the
+layout and the planted faults it took 12 min 9 s of wall time (80 min of
+CPU) on 8 cores. The typical curves of section 6 were made by their make
+targets in the same clone, on the same commit. The records of sections
+12.2, 13 (buses' resistance) and 14 were made outside CI by their make
+targets on earlier commits (0081946 and 9a95897) whose circuits, layout
+and testbenches differ from commit 1c7aaef in comments only.
 
 The CPU time of one run of each step at tt, measured by ``make cpu`` on
 this build machine, is listed below (a benchmark, not a timed test). The
@@ -528,15 +748,18 @@ and takes about seven times the CPU of the schematic.
 
 .. include:: cpu_time.rst
 
-15. Verification status
+17. Verification status
 =======================
 
-What was run: every row of section 4 at the four corners with the extracted
-power stage and driver, ten mismatch samples of the carrier at tt and of
-the startup at slow_cold, the planted start-up fault, DRC, LVS and
-extraction of both drawn cells with the planted layout fault, and the
-pytest tests of the measurement code. Outside CI: the crossings (section
-12), the coil law bracket (section 10.2) and the carrier with the buses'
-resistance (section 11). What was not run: the behavioural model with its
-EVM and compression rows, and its planted fault, which stand in
-``signoff/pending``, and any extraction of wire resistance.
+What was run in CI: every row of section 5 at the four corners with the
+extracted power stage and driver, including the model testbench, ten
+mismatch samples of the carrier at tt and of the startup at slow_cold, the
+planted start-up fault and the planted quarter-finger fault of the power
+device, DRC, LVS and extraction of both drawn cells with the planted layout
+fault, and the pytest tests of the measurement code and the model. Outside
+CI, recorded with their make targets: the crossings (section 14), the coil
+law bracket (section 12.2), the carrier with the buses' resistance
+(section 13), the typical curves (section 6) and the CPU table (section
+16). What was not run is listed at the end of section 5. The design
+failures met on the way, with their causes and fixes, are in the document
+ccf_pa design failures, entries 1 to 32.

@@ -7,7 +7,7 @@ from the requirements and the plan alone. A second reading of the plan
 added two cases (R1 and R2), and a review of the first circuit added R3 to
 R13. Each finding is kept below with its failing case, its severity, the
 fix taken and the test or run that covers it. Results are from the
-sign-off run named in the datasheet, section 4, with the power stage and
+sign-off run named in the datasheet, section 16, with the power stage and
 driver simulated from their extracted layout and every other block from
 its schematic, unless a row names another run.
 
@@ -52,7 +52,7 @@ The findings and their state are listed below.
      - First match element from the drain is a series coil; the network
        is designed as the real shunt network.
      - network row load_z3; carrier prints vd3_v beside vd1_v.
-     - Open: abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 10).
+     - Open: abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 12).
    * - 4
      - DC budget and slow-corner margin do not add up; buses sized for
        100 mA.
@@ -92,18 +92,26 @@ The findings and their state are listed below.
    * - 8
      - CI does not fit its time as planned.
      - medium
-     - No drive sweeps on the whole amplifier; damped supply lead;
-       per-testbench CPU budgets.
-     - CPU table of the datasheet, section 14; the whole sign-off run timed.
-     - Met: on the extracted core one carrier run takes 36 s of CPU, startup 60 s, stability 3.7 s and network 1.1 s (CPU table of the datasheet, section 14); the whole sign-off run of the amplifier about 7 min on 8 cores.
+     - One drive sweep of the whole amplifier a corner, in the model
+       testbench only; damped supply lead; per-testbench CPU budgets.
+     - CPU table of the datasheet, section 16; the whole sign-off run timed.
+     - Met: on the extracted core one carrier run takes 44 s of CPU, startup 67 s, stability 4.8 s, network 1.2 s and the model testbench, with its one drive sweep of the whole amplifier, 107 s (CPU table of the datasheet, section 16); the whole CI run of commit 1c7aaef took 12 min 9 s on 8 cores (80 min of CPU).
    * - 9
      - A Rapp model cannot follow class-AB gain expansion.
      - medium
      - AM-AM and AM-PM laws that can expand; OP1dB referred to the gain at
        the lowest drive; the model fault is the power-stage finger count
        at a quarter.
-     - model bench and its fault.
-     - Open: the model is not built yet.
+     - model testbench at every corner (rows model_op1db, evm and
+       evm_drive); fitter test on a synthetic class-AB curve with 1.5 dB
+       of expansion; the quarter-finger fault.
+     - Met: OP1dB of the model within 0.048 dB of the transistors and
+       EVM between -33.9 and -32.1 dB at the four corners; the fitter test recovers OP1dB
+       within 0.1 dB; the fault reads -24.6 to -12.4 dB, failing evm by a
+       measured figure at every corner. The plan's expanding law itself
+       misplaced OP1dB by 1.05 dB on this amplifier, whose gain falls from
+       the smallest drive, so the model is a polynomial in the envelope
+       (design failures, entries 30 and 31).
    * - R1
      - The gamma limit covers f0 only; at the band edges the 2f0 load
        (about 28 ohm) doubles the second-harmonic voltage while
@@ -112,7 +120,7 @@ The findings and their state are listed below.
      - Rows on the 2f0 and 3f0 loads across the band.
      - network rows load_z2 (at most 14 ohm) and load_z3 (at least
        60 ohm) at 2.1/2.4/2.7 GHz, every corner.
-     - Open: abs(Z2) up to 22.8 ohm and abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 10.
+     - Open: abs(Z2) up to 22.8 ohm and abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 12.
    * - R2
      - RFIN is rated to +3 dBm, but stress was checked at the rated drive
        only.
@@ -159,7 +167,7 @@ The findings and their state are listed below.
        arrays with dummies.
      - LVS; carrier mismatch run at tt (idle_pa_ma of each sample).
      - Met: idle 10.27 mA at tt on the extracted power stage; the ten
-       mismatch samples are listed in the datasheet, section 4.
+       mismatch samples are listed in the datasheet, section 5.
    * - R7
      - The start-up figure read 2000 ns at ff, 85 C, where the idle current
        is 13.3 to 14.8 mA.
@@ -188,7 +196,7 @@ The findings and their state are listed below.
        pae_band missed at the band edges.
      - high
      - Recorded attempts on the drop, idle, gate network and supply
-       (datasheet, section 10); kept: self-biased driver with a mirrored
+       (datasheet, section 12); kept: self-biased driver with a mirrored
        pfet supply and a flatter interstage.
      - carrier at 2.1/2.4/2.7 GHz, tt and fast_cold, 0 and +3 dBm;
        stability testbench.
@@ -228,4 +236,4 @@ The findings and their state are listed below.
      - make bracket (network, carrier and stability at every corner with
        each coil).
      - Met: the worse figures of the bracket are in the datasheet,
-       section 10.
+       section 12.2.

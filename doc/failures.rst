@@ -2,9 +2,9 @@
 ccf_pa design failures
 ======================
 
-Each failure met while the first cut was built is listed with its cause and
-its fix. Every figure is from a schematic run of the testbench and corner
-that its entry names.
+Each failure met while the design was built is listed with its cause and
+its fix. Every figure is from a run of the testbench and corner that its
+entry names, on the schematic unless the entry names the extracted core.
 
 1. Output network optimised with a free tank
 --------------------------------------------
@@ -274,24 +274,27 @@ finger fault gave 1.25 dB. The law was replaced by a polynomial.
 ------------------------------------------------
 
 A complex gain polynomial in the amplitude, G(A) = sum c_k A^k, met the
-tt sweep within 0.005 dB at its steps, but on a synthetic class-AB curve
-that saturates flat it swung 0.3 dB between the steps near the top, and
-without an anchor it moved up to 2.7 dB between zero drive and the lowest
-step, where a third of a shaped signal's samples lie. A polynomial in A^2
-could not follow the gain's fall in proportion to A (1.0 dB OP1dB error
-at order 10), and one in the drive level in dB swung by several dB below
-the sweep. The model now fits ln G, whose real part is the gain in nepers
-and whose imaginary part is the phase, as a polynomial of order 9 in A,
+tt sweep within 0.003 dB rms at its steps, but on a synthetic class-AB
+curve that saturates flat it swung 0.3 dB between the steps near the top,
+and without an anchor it moved up to 2.7 dB between zero drive and the
+lowest step, where about a third of a shaped signal's samples lie at
+4 dBm. A polynomial in A^2 cannot follow a gain that falls in proportion
+to A, and still missed OP1dB by 0.44 dB on the quarter-finger sweep at
+order 10. One in the drive level in dB swung by 3 to 21 dB below the
+sweep. The model now fits ln G, whose real part is the gain in nepers and
+whose imaginary part is the phase, as a polynomial of order 9 in A,
 anchored at A = 0 by the small-signal gain from an AC analysis at the same
-bias: within 0.05 dB between the steps and below the sweep on the
-synthetic curves, and 0.002 to 0.048 dB OP1dB error on the four corners.
+bias. On the synthetic expanding curve it stays within 0.05 dB between
+the steps and below the sweep, and on the four corners its OP1dB lies
+0.002 to 0.048 dB from the transistors'.
 
 32. Model fault voided at the slow corners
 ------------------------------------------
 
-With the power device's fingers at a quarter, the model first refused any
-input above the sweep's +3 dBm. At slow_hot and slow_cold it could not
-give 4 dBm of average output within that drive, so the EVM run failed
+With the power device's fingers at a quarter (model testbench, extracted
+core), the model first refused any input above the sweep's +3 dBm. At
+slow_hot and slow_cold it could not give 4 dBm of average output within
+that drive, so the EVM run failed
 instead of measuring, and a voided run is no catch. Above the sweep the
 model now holds the output amplitude and phase of its top step, as a
 saturated stage does, and the EVM is measured at every corner (-12.4 to

@@ -2,7 +2,6 @@
 # datasheet_tables.py  Datasheet tables from a whole sign-off run
 # ==============================================================================
 
-import glob
 import os
 import re
 import sys

@@ -8,7 +8,12 @@ power device's drain capacitance at 2f0, and L2 with C2 forms a series
 resonance at 2f0, so the load is inductive at f0, low at 2f0 and high near
 3f0. The design ports the load of the 25 to 35 GHz neutralized CCF PA of
 Ali et al. (IEEE TCAS-I, 2019, section III.A) from 65 nm at 30 GHz to
-SKY130 at 2.4 GHz, without its neutralization transformer.
+SKY130 at 2.4 GHz, without its neutralization transformer. A memoryless
+behavioural model of its AM-AM and AM-PM, fitted at each corner to a drive
+sweep of the transistors, gives its EVM for 64-QAM.
+
+The IP has no logic: EN is a static level from the transceiver. No
+synthesis, timing or OpenROAD flow is part of it.
 
 ```
                           VDD (1.62-1.98 V)                            VDD_PA (1.9-2.3 V)
@@ -22,20 +27,23 @@ Every block is a hand-written SPICE subcircuit under `circuits/`, named in the
 top cell `circuits/ccf_pa.spice`. The power stage and the driver are drawn by
 Magic scripts under `layout/` and signed off on their extracted netlists; the
 bias, coils and passive blocks stay schematic. The datasheet is
-`doc/datasheet.rst`.
+`doc/datasheet.rst`, with the ports, the application circuit, the typical
+curves and the port note.
 
 ## Results
 
 The table below is `spec/table.md` of the sign-off run `signoff run signoff/ccf_pa.toml`
-on commit 9312349 (2026-12-20), in a CI run of `.ci/run` on a clean clone. The power stage and the driver are simulated
-from their extracted layout (capacitance only), the bias, coils and passive
-blocks from their schematic; signoff marks every row "on the schematic"
-because some blocks stay schematic. The model is not built yet. Its verdict was
-SIGNOFF OPEN: the rows still missed, and every part not built yet, stand in
-`signoff/pending`. The column Where names the worst case by its corner, its
-carrier frequency in Hz and, where it is not the rated 0 dBm, its input power.
-The drawn cells' own configurations, `signoff/power_stage.toml` and
-`signoff/driver.toml`, ended SIGNOFF PASS on the same commit.
+on commit 1c7aaef (2026-12-21), in a CI run of `.ci/run` on a clean clone with an empty
+HOME. The power stage and the driver are simulated from their extracted layout
+(capacitance only), the bias, coils and passive blocks from their schematic;
+signoff marks every row "on the schematic" because some blocks stay schematic.
+The EVM row comes from the behavioural model, fitted at each corner to a drive
+sweep of that same netlist. Its verdict was SIGNOFF OPEN: the five rows still
+missed stand in `signoff/pending` with their best figures and recorded attempts.
+The column Where names the worst case by its corner, its carrier frequency in Hz
+and, where it is not the rated 0 dBm, its input power. The drawn cells' own
+configurations, `signoff/power_stage.toml` and `signoff/driver.toml`, ended
+SIGNOFF PASS in the same run, and both planted faults of the amplifier were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,14 +54,14 @@ The drawn cells' own configurations, `signoff/power_stage.toml` and
 | Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.86288 |  | fast_cold | 0.73372 | 0.86288 | met on the schematic |
 | Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.6567 | V | fast_cold freq=2100000000.0 | 3.2472 | 4.6567 | met on the schematic |
 | DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 101.96 | mW | tt freq=2250000000.0 | 97.433 | 101.96 | met on the schematic |
-| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 |  | dB |  |  |  | not measured |
+| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -32.108 | dB | slow_cold | -33.884 | -32.108 | met on the schematic |
 | Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.171 | dB | tt freq=2400000000.0 | 15.171 | 15.171 | met on the schematic |
 | Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.513 | dB | slow_cold freq=2400000000.0 | 13.513 | 16.133 | met on the schematic |
 | Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.082 | dBm | tt freq=2400000000.0 sample 3 | 15.082 | 15.281 | met on the schematic |
 | PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 31.247 | % | tt freq=2400000000.0 sample 8 | 31.247 | 31.772 | met on the schematic |
 | Enable to power-stage idle current within 10% of its final value | at most 1000 | 144.45 | ns | slow_cold | 95.886 | 144.45 | met on the schematic |
 | Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 153.75 | ns | slow_cold sample 8 | 123.83 | 153.75 | met on the schematic |
-| Model against transistors on output 1 dB compression point | at most 0.5 |  | dB |  |  |  | not measured |
+| Model against transistors on output 1 dB compression point | at most 0.5 | 0.047576 | dB | fast_cold | 0.002342 | 0.047576 | met on the schematic |
 | PAE at saturation at 2.4 GHz, typical corner | at least 40 | 31.437 | % | tt freq=2400000000.0 | 31.437 | 31.437 | missed on the schematic (stretch) |
 | Saturated output at 2.0 and 2.8 GHz | at least 13 | 11.669 | dBm | slow_cold freq=2800000000.0 | 11.669 | 15.591 | missed on the schematic (stretch) |
 | CCF gamma of the drain load at f0, intrinsic plane, typical | at most 0.2 | 0.15167 |  | tt freq=2700000000.0 | 0.046273 | 0.15167 | met on the schematic |
@@ -72,6 +80,7 @@ The drawn cells' own configurations, `signoff/power_stage.toml` and
 | Output change between the last two windows of ten periods | at most 0.05 | 0.0055434 | dB | fast_cold freq=2400000000.0 | 0.0012607 | 0.0055434 | met on the schematic |
 | Peak drain current of the power device at the rated drive | at most 150 | 95.086 | mA | fast_cold freq=2700000000.0 | 63.075 | 95.086 | met on the schematic |
 | DC current of the power stage at the rated drive | at most 50 | 32.019 | mA | fast_cold freq=2400000000.0 | 22.606 | 32.019 | met on the schematic |
+| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -10.618 | dBm | slow_hot | -11.82 | -10.618 | met on the schematic |
 | Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 106.41 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 99.307 | 106.41 | met on the schematic |
 | Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 0.021468 | ns | slow_cold | 0 | 0.021468 | met on the schematic |
 | Idle current settled after a 100 us supply ramp with EN tied high | at most 1000 | 0 | ns | tt | 0 | 0 | met on the schematic |
@@ -95,6 +104,8 @@ Longer runs are make targets whose results are committed under `doc/`:
 | `make crossings`   | each block's shortest testbench at the crossing corners, `doc/crossings.rst` |
 | `make bracket`     | network, carrier and stability with a flat-Q coil against the design's coil, `doc/coil_bracket.rst` |
 | `make bus-run`     | the extracted carrier with the drawn buses' resistance, `doc/bus_resistance.txt` |
+| `make drive`       | output, gain, PAE and the model's AM-AM and AM-PM against drive at tt, `doc/drive.png` |
+| `make band`        | output, PAE and harmonics from 2.0 to 2.8 GHz at tt and slow_hot, `doc/band.png` and `doc/band.rst` |
 | `make waveforms`   | drain waveforms and harmonics of the datasheet |
 | `make cpu`         | CPU time of each step, `doc/cpu_time.rst` |
 | `make tables`      | datasheet tables of the last whole sign-off run |
@@ -118,7 +129,7 @@ list, `signoff/pending`, which CI prints.
 | `circuits`  | SPICE subcircuits, one block a file |
 | `layout`    | Magic scripts of the drawn power stage and driver |
 | `benches`   | ngspice testbenches and the scripts that print their figures |
-| `ccf_pa`    | Python measurement code (PAE, harmonics, gamma, Rollett K, start-up time) |
+| `ccf_pa`    | Python measurement code (PAE, harmonics, gamma, Rollett K, start-up time) and the behavioural model with its EVM |
 | `signoff`   | sign-off configurations, the locked limits, the pending list and the crossing corners |
 | `tests`     | pytest tests, planted faults, test inputs (`cases`, `fixtures`) |
 | `scripts`   | coil model fit, datasheet plots and tables, crossing, bracket and bus-resistance runs |
