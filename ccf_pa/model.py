@@ -22,11 +22,12 @@ and phase it has at a_max, as a saturated stage does.
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from numpy.polynomial import chebyshev
 from scipy.optimize import brentq
+
+from ccf_pa.traces import TraceError, read_lines
 
 R_LOAD = 50.0
 
@@ -126,13 +127,18 @@ def _curve(pin_dbm, others, least):
         checked.append(values)
     if pin_dbm.size < least:
         raise ModelError(f"sweep has {pin_dbm.size} points, at least {least} needed")
-    steps = np.diff(pin_dbm)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 1
+    bad = _not_ascending(pin_dbm)
+    if bad is not None:
         raise ModelError(
             f"pin_dbm {pin_dbm[bad]:.6g} at point {bad} does not increase "
             f"from {pin_dbm[bad - 1]:.6g}")
     return checked
+
+
+def _not_ascending(values):
+    """Index of the first value that does not rise above the one before, or None."""
+    falls = np.flatnonzero(np.diff(values) <= 0)
+    return int(falls[0]) + 1 if falls.size else None
 
 
 # ------------------------------------------------------------------------------
@@ -226,16 +232,12 @@ def model_op1db_dbm(model, pin_dbm):
 
 def read_sweep(path):
     """Read a drive sweep CSV of the bench; one array per column, extra ones kept."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ModelError(f"{path}: file not found") from None
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+        path, lines = read_lines(path)
+    except TraceError as error:
+        raise ModelError(str(error)) from None
 
-    numbered = [(number, line) for number, line in enumerate(text.splitlines(), 1)
-                if line.strip()]
+    numbered = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
         raise ModelError(f"{path}: file is empty")
 
@@ -279,9 +281,8 @@ def read_sweep(path):
 
     table = np.array(rows, dtype=float)
     pin = table[:, header.index("pin_dbm")]
-    steps = np.diff(pin)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 1
+    bad = _not_ascending(pin)
+    if bad is not None:
         raise ModelError(
             f"{path}: line {row_lines[bad]}: pin_dbm {pin[bad]:.6g} does not increase "
             f"from {pin[bad - 1]:.6g}")

@@ -13,7 +13,8 @@ class TraceError(ValueError):
     """A simulator output file is missing, incomplete or garbled."""
 
 
-def _read_lines(path):
+def read_lines(path):
+    """The lines of a text file; a missing or unreadable one fails with its name."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -65,7 +66,7 @@ def read_wrdata(path, names=None):
     Returns one array per vector, keyed by the header name, the scale
     included. A vector written as two equal-named columns is complex.
     """
-    path, lines = _read_lines(path)
+    path, lines = read_lines(path)
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1)
                 if line.strip()]
     if not numbered:
@@ -142,7 +143,7 @@ _VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 def read_values(path):
     """Read 'name = number' lines, as written by echo in a control block."""
-    path, lines = _read_lines(path)
+    path, lines = read_lines(path)
     values = {}
     for number, line in enumerate(lines, 1):
         if not line.strip():
