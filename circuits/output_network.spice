@@ -5,12 +5,12 @@
 .subckt output_network D RFOUT VDD_PA VSS
 
 * drain feed, parallel resonance with Cds at 2f0
-xld   VDD_PA D      coil l=2.4n                                            $ tuned on the extracted drain, 0.56 pF at tt
+xld   VDD_PA D      coil l=2.4n                                            $ tuned on the extracted drain, 0.58 pF at tt
 xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=22 mult=22       $ 40 pF bypass
 
 * series resonance at 2f0
 xl2   D      N2     coil l=1.85n
-xc2   N2     VSS    sky130_fd_pr__cap_mim_m3_1 w=17.07 l=17.07             $ 0.59 pF, 1.24 Cds
+xc2   N2     VSS    sky130_fd_pr__cap_mim_m3_1 w=17.07 l=17.07             $ 0.59 pF, 1.02 Cds at tt
 
 * match to 50 ohm, series coil first
 * The series L-C at the output replaces a plain DC block. Its reactance falls

@@ -269,13 +269,15 @@ that the generator draws for its fingers, and mult equals m.
 8. Harmonic-tuned load
 ======================
 
-Ld and Cds resonate at 2f0 (Ld = 1/(4 w0^2 Cds)), and L2 with C2 is
-series-resonant at 2f0. Ld is tuned on the drain capacitance of the drawn
-power stage, 0.579 pF at tt (0.536 to 0.654 pF over the corners, power
-stage testbench, extracted), against 0.43 pF on the schematic. That gives
-Ld = 2.4 nH; L2 = 1.85 nH and C2 = 0.59 pF (m = C2/Cds = 1.04) are kept,
-because a C2 scaled with Cds (0.70 pF with 1.57 nH) widened gamma to 0.28
-at slow_cold, 2.7 GHz. The match is a series 0.8 nH coil from the drain, a
+Ld with Cds forms the parallel resonance near 2f0 (Ld = 1/(4 w0^2 Cds)
+as a start), and L2 with C2 is series-resonant at 2f0. Ld is tuned on the
+drain capacitance of the drawn power stage, 0.579 pF at tt (0.536 to
+0.654 pF over the corners, power stage testbench, extracted), against
+0.43 pF on the schematic. It is 2.4 nH, set by sweeps of the network
+testbench on the drawn cell rather than by the formula, which gives 1.9 nH
+for Cds alone. L2 = 1.85 nH and C2 = 0.59 pF (m = C2/Cds = 1.02 at tt) are
+kept, because a C2 scaled with Cds (0.70 pF with 1.57 nH) widened gamma to
+0.28 at slow_cold, 2.7 GHz. The match is a series 0.8 nH coil from the drain, a
 shunt 0.34 pF capacitor, and a series 1.2 pF and 2.38 nH section to RFOUT.
 The series L-C section falls in reactance with frequency and cancels most
 of the tank's susceptance slope, so abs(gamma) stays within 0.223 over the
@@ -664,7 +666,8 @@ and why.
   about 30 GHz to 2.4 GHz, a factor of 12.5, so the product of each
   resonator's L and C grows about 156 times. The drain capacitance does
   not scale with it: the thick-oxide device of the needed width has
-  0.54 to 0.65 pF of extracted Cds, so Ld = 1/(4 w0^2 Cds) is 2.4 nH, and
+  0.54 to 0.65 pF of extracted Cds, so Ld comes to 2.4 nH (1.9 nH from
+  Ld = 1/(4 w0^2 Cds) alone, the rest set by network sweeps), and
   L2 = 1.85 nH with C2 = 0.59 pF (m = C2/Cds = 1.02 at tt) forms the 2f0
   series resonance. Ld is tuned on the extracted Cds of the drawn power
   stage, because with the schematic's 0.43 pF the 2f0 resonance would
