@@ -406,10 +406,12 @@ def evm_of_model(model, pout_dbm=4.0, count=SYMBOLS, sps=SAMPLES_PER_SYMBOL,
     waveform = shape(symbols, sps, alpha)
     peak = float(np.max(np.abs(waveform)))
 
-    def output_dbm(log_scale):
-        v = model(math.exp(log_scale) * waveform)
+    def average_dbm(v):
         power = np.mean(np.abs(v) ** 2) / (2 * R_LOAD)
         return 10 * math.log10(max(power, 1e-300) / 1e-3)
+
+    def output_dbm(log_scale):
+        return average_dbm(model(math.exp(log_scale) * waveform))
 
     # input scale on log scale, peak from 1e-6 to 100 times a_max
     top = math.log(100 * model.a_max / peak)
@@ -426,7 +428,7 @@ def evm_of_model(model, pout_dbm=4.0, count=SYMBOLS, sps=SAMPLES_PER_SYMBOL,
 
     a = math.exp(log_scale) * waveform
     v = model(a)
-    pout_avg_dbm = output_dbm(log_scale)
+    pout_avg_dbm = average_dbm(v)
     if abs(pout_avg_dbm - pout_dbm) > POWER_TOLERANCE_DB:
         raise ModelError(
             f"average output {pout_avg_dbm:.4f} dBm misses the {pout_dbm} dBm asked")
