@@ -4,10 +4,11 @@
 
 # Floor plan (x to the right, y up, um; the array is centred on x = 0):
 #
-#   drain bus D, met3 + met4, over the upper half of the fingers and beyond
-#   p-tap ring (VSS) ................................................ top side
-#   top gate strap GI (met1 + met2), fed down the four spines
-#   fingers  DUM G1 | G2 | DUM REP REP DUM | G3 | G4 DUM,  y = 0 to 10
+#   drain bus D, upper band (met3 + met4)
+#   p-tap ring (VSS), with met2 on this side ....................... top side
+#   top gate strap GI (met1 + met2), fed through the four spines
+#   fingers  DUM G1 | G2 | DUM REP REP DUM | G3 | G4 DUM,  y = 0 to 10,
+#     the drain bus's lower band over y = 5.3 to 8.2
 #   bottom gate strap GI, fed by a riser from each stopper unit
 #   p-tap ring ................................................... bottom side
 #   source bus VSS, met3 + met4, over the lower half of the fingers and below
@@ -20,6 +21,15 @@
 # has a via stack (met1-met2-met3) just under the split between the buses,
 # each drain strip one just above it; elsewhere a strip keeps the generator's
 # 0.23 um of met1, which couples less to its neighbours than a wider one.
+#
+# The gate wiring keeps clear of the drain. Both straps lie outside the
+# generator's contact pads, away from the ends of the drain strips. The drain
+# bus stays 2 um from the top strap and its pads, above and below, and its
+# two bands meet only where the strap is parted: at both ends of the array
+# and over the replica. The lower band crosses each spine in met4 alone, its
+# met3 held 0.8 um off the spine. Magic's fringe capacitance still reaches
+# the gate from several um away, so the ring's met2 is kept between the top
+# strap and the upper band.
 
 # ------------------------------------------------------------------------------
 # Sizes (um)
@@ -35,7 +45,10 @@ set ring_sp 0.6     ;# from the diffusion to the p-tap ring
 set ring_w  0.6     ;# width of the ring
 set split   5.0     ;# height of the line between the source and drain buses
 set bus_sp  0.6     ;# between the two buses
-set bus_w   9.7     ;# width of each bus
+set bus_w   9.7     ;# width of the source bus
+set ubus_w  7.5     ;# width of the drain bus's upper band
+set clear   2.0     ;# from the drain bus to the top strap and contacts
+set side_cl 0.8     ;# from the drain bus to a spine or a strap end
 set via_len 2.0     ;# via stack on each strip, beside the split
 set gi_w    2.0     ;# width of each GI riser
 set vg_w    0.6     ;# width of the VG line
@@ -67,7 +80,8 @@ set pad_in  0.06
 set rs_poly 48.0
 set rs_m12  [expr {0.125 / 2}]   ;# met1 under met2
 set rs_m2   0.125
-set rs_m34  [expr {0.047 / 2}]   ;# met3 under met4
+set rs_m4   0.047
+set rs_m34  [expr {$rs_m4 / 2}]   ;# met3 under met4
 set r_pc    152.0
 set r_mcon  9.3
 
@@ -137,6 +151,7 @@ set d_bot [expr {$split + $bus_sp / 2 + 0.05}]   ;# drain stacks start here
 
 set lefts {}
 set n_gate 0
+set drains {}
 set x $x0
 set index 0
 foreach nf $groups {
@@ -155,6 +170,7 @@ foreach nf $groups {
                 rect {via1 via2} [expr {$xc - 0.14}] [expr {$s_top - $via_len + 0.1}] [expr {$xc + 0.14}] [expr {$s_top - 0.1}]
             }
             D {
+                lappend drains $xc
                 rect {m1 m2} $xa $d_bot $xb [expr {$d_bot + $via_len}]
                 rect {via1 via2} [expr {$xc - 0.14}] [expr {$d_bot + 0.1}] [expr {$xc + 0.14}] [expr {$d_bot + $via_len - 0.1}]
             }
@@ -200,13 +216,17 @@ set x1 [expr {$x - $gap}]
 # Gate straps and spines (GI), met1 + met2
 # ------------------------------------------------------------------------------
 
+# Each strap abuts the outer edge of the generator's contact pads, so that
+# between the pads the ends of the drain strips face no gate metal.
 set sl [expr {$x0 + $g0 + $pitch - 0.23}]   ;# first power finger's contact
 set sr [expr {-$sl}]
-set strap_lo [expr {$pad_hi - $strap}]
-set strap_hi [expr {$fw - $pad_hi + $strap}]
-foreach {xa xb} [list $sl [expr {$rep_l - 0.2}] [expr {$rep_r + 0.2}] $sr] {
-    stack m1 via1 m2 $xa $strap_lo $xb $pad_hi
-    stack m1 via1 m2 $xa [expr {$fw - $pad_hi}] $xb $strap_hi
+set ml [expr {$rep_l - 0.2}]                ;# inner ends, beside the replica
+set mr [expr {$rep_r + 0.2}]
+set strap_lo [expr {$pad_lo - $strap}]
+set strap_hi [expr {$fw - $pad_lo + $strap}]
+foreach {xa xb} [list $sl $ml $mr $sr] {
+    stack m1 via1 m2 $xa $strap_lo $xb $pad_lo
+    stack m1 via1 m2 $xa [expr {$fw - $pad_lo}] $xb $strap_hi
 }
 set spines {}
 foreach xl [lrange $lefts 1 end] {
@@ -237,17 +257,48 @@ foreach xa [list $rxa [expr {$rxb - $ring_w}]] {
     rect m2 $xa $rya $xb $s_top
     rect {via1 via2} [expr {$xa + 0.1}] [expr {$rya + 0.1}] [expr {$xb - 0.1}] [expr {$s_top - 0.1}]
 }
+# met2 on the top side, between the top strap and the drain bus above it
+rect m2 $rxa [expr {$ryb - $ring_w}] $rxb $ryb
+rect via1 [expr {$rxa + 0.1}] [expr {$ryb - $ring_w + 0.1}] [expr {$rxb - 0.1}] [expr {$ryb - 0.1}]
 
 # ------------------------------------------------------------------------------
 # Drain and source buses, met3 and met4 joined by via3
 # ------------------------------------------------------------------------------
 
-set dbus_lo  [expr {$split + $bus_sp / 2}]
-set dbus_hi  [expr {$dbus_lo + $bus_w}]
 set sbus_hi  [expr {$split - $bus_sp / 2}]
 set sbus_lo  [expr {$sbus_hi - $bus_w}]
-stack m3 via3 m4 $rxa $dbus_lo $rxb $dbus_hi
 stack m3 via3 m4 $rxa $sbus_lo $rxb $sbus_hi
+
+# Drain bus: lower band, upper band and the bridges between them
+set dbus_lo  [expr {$split + $bus_sp / 2}]
+set band_hi  [expr {$fw - $pad_hi - $clear}]
+set ubus_lo  [expr {$strap_hi + $clear}]
+set dbus_hi  [expr {$ubus_lo + $ubus_w}]
+set bridges  [list $rxa [expr {$sl - $side_cl}] [expr {$ml + $side_cl}] [expr {$mr - $side_cl}] \
+                   [expr {$sr + $side_cl}] $rxb]
+# The met3 gaps over the spines. A drain strip beside a spine, which only a
+# group of odd size has, keeps met3 over its via stack.
+set cuts [list $rxa]
+set spans 0.0
+foreach xc $spines {
+    set xa [expr {$xc - ($gap - 0.4) / 2 - $side_cl}]
+    set xb [expr {$xc + ($gap - 0.4) / 2 + $side_cl}]
+    foreach xd $drains {
+        if {$xd < $xc && $xd + 0.25 > $xa} {set xa [expr {$xd + 0.25}]}
+        if {$xd > $xc && $xd - 0.25 < $xb} {set xb [expr {$xd - 0.25}]}
+    }
+    lappend cuts $xa $xb
+    set spans [expr {$spans + ($xb - $xa) / 2}]
+}
+lappend cuts $rxb
+foreach {xa xb} $cuts {
+    stack m3 via3 m4 $xa $dbus_lo $xb $band_hi
+}
+rect m4 $rxa $dbus_lo $rxb $band_hi
+stack m3 via3 m4 $rxa $ubus_lo $rxb $dbus_hi
+foreach {xa xb} $bridges {
+    stack m3 via3 m4 $xa [expr {$band_hi - 0.5}] $xb [expr {$ubus_lo + 0.5}]
+}
 
 # ------------------------------------------------------------------------------
 # Rg (VG to GI) and the stopper units (G to GI)
@@ -311,11 +362,22 @@ label_at GI  m2 [expr {$sl + 1.0}] [expr {$strap_lo + 0.05}]
 # Resistances from the geometry
 # ------------------------------------------------------------------------------
 
-# Buses: from the label at the centre to an end of the array, lumped.
-set half [expr {($rxb - $rxa) / 2}]
-foreach {bus lo hi} [list drain $dbus_lo $dbus_hi source $sbus_lo $sbus_hi] {
-    set r [expr {$rs_m34 * $half / ($hi - $lo)}]
-    puts [format "power_stage: %s bus %.3f ohm = %.4f ohm/sq x %.2f um / %.2f um" $bus $r $rs_m34 $half [expr {$hi - $lo}]]
+# Buses: from the label at the centre to an end of the array, lumped. The
+# label is on the drain bus's upper band; the lower band is reached through
+# the centre bridge and joins the upper one again at the end.
+set half  [expr {($rxb - $rxa) / 2}]
+set w_up  [expr {$dbus_hi - $ubus_lo}]
+set w_low [expr {$band_hi - $dbus_lo}]
+set r_up  [expr {$rs_m34 * $half / $w_up}]
+set r_mid [expr {$rs_m34 * ($ubus_lo - $band_hi) / ([lindex $bridges 3] - [lindex $bridges 2])}]
+set r_low [expr {$r_mid + ($rs_m34 * ($half - $spans) + $rs_m4 * $spans) / $w_low}]
+set r_drn [expr {$r_up * $r_low / ($r_up + $r_low)}]
+set r_src [expr {$rs_m34 * $half / ($sbus_hi - $sbus_lo)}]
+puts [format "power_stage: drain bus %.3f ohm = upper band %.2f um wide (%.3f ohm) and lower band %.2f um wide with its bridge (%.3f ohm, %.3f in the bridge) over %.2f um" \
+    $r_drn $w_up $r_up $w_low $r_low $r_mid $half]
+puts [format "power_stage: source bus %.3f ohm = %.4f ohm/sq x %.2f um / %.2f um" \
+    $r_src $rs_m34 $half [expr {$sbus_hi - $sbus_lo}]]
+foreach {bus r} [list drain $r_drn source $r_src] {
     if {$r > 0.1} {puts "power_stage: the $bus bus is over 0.1 ohm"; exit 1}
 }
 
