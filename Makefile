@@ -10,7 +10,7 @@ PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: sim check deps test layout layout-plot signoff pending waveforms band drive cpu tables bracket crossings \
-        bus-run clean
+        bus-run losses clean
 
 # ------------------------------------------------------------------------------
 # Carrier at typical
@@ -116,6 +116,10 @@ crossings: $(VENV)/.done layout
 bus-run: $(VENV)/.done layout
 	$(PYTHON) scripts/bus_resistance_run.py build/bus_run slow_hot 2.4e9 > doc/bus_resistance.txt
 	cat doc/bus_resistance.txt
+
+# Power lost in each part at 2.1, 2.4 and 2.7 GHz, schematic and extracted
+losses: $(VENV)/.done layout
+	$(PYTHON) scripts/loss_table.py build/losses doc/losses.rst
 
 clean:
 	rm -rf build
