@@ -80,6 +80,6 @@ echo "cds_pf = $&cds_pf" >> carrier_op.txt
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
-wrdata carrier.dat v(src) v(rfin) v(rfout) v(xdut.d) v(xdut.g) v(xdut.drv) v(xdut.in) i(vdd) i(vpa) l.xdut.xon.xld.l0#branch l.xdut.xon.xl2.l0#branch l.xdut.xon.xls.l0#branch
+wrdata carrier.dat v(src) v(rfin) v(rfout) v(xdut.d) v(xdut.g) v(xdut.drv) v(xdut.in) i(vdd) i(vpa) l.xdut.xon.xld.l0#branch l.xdut.xon.xl2.l0#branch l.xdut.xon.xls.l0#branch l.xdut.xis.xlf.l0#branch
 .endc
 .end

@@ -30,8 +30,12 @@ FEED_COIL = "l.xdut.xon.xld.l0#branch"
 TRAP_COIL = "l.xdut.xon.xl2.l0#branch"
 MATCH_COIL = "l.xdut.xon.xls.l0#branch"
 
+# The driver's feed coil carries the driver device's whole DC current, since
+# Rf ends on a DC-blocked gate.
+DRIVER_FEED = "l.xdut.xis.xlf.l0#branch"
+
 TRACES = [SOURCE, OUTPUT, DRAIN, GATE, DRIVER_DRAIN, DRIVER_GATE,
-          VDD_CURRENT, VDD_PA_CURRENT, FEED_COIL, TRAP_COIL, MATCH_COIL]
+          VDD_CURRENT, VDD_PA_CURRENT, FEED_COIL, TRAP_COIL, MATCH_COIL, DRIVER_FEED]
 
 
 def drain_current(traces):
@@ -90,6 +94,7 @@ def evaluate(t, traces, f0, vdd, vdd_pa, cds, gain_ss_db):
         "driver_vgd_peak_v": spectrum.peak(
             t, np.abs(traces[DRIVER_GATE] - traces[DRIVER_DRAIN]), start, end),
         "idd_pa_dc_ma": 1e3 * float(np.mean(-traces[VDD_PA_CURRENT][in_window])),
+        "idd_driver_dc_ma": 1e3 * power.dc_power_w(t, [(1.0, traces[DRIVER_FEED])], start, end),
         "idd_pa_peak_ma": 1e3 * spectrum.peak(t, i_drain, start, end),
         "settle_db": spectrum.settle_db(t, traces[OUTPUT], f0, WINDOW_PERIODS),
         "h2_dbc": harmonic_dbc(t, traces[OUTPUT], f0, 2),

@@ -58,6 +58,7 @@ def carrier_traces(t, z1=40 + 10j, cds=0.5e-12):
         carrier.FEED_COIL: i_port,
         carrier.TRAP_COIL: np.zeros_like(t),
         carrier.MATCH_COIL: np.zeros_like(t),
+        carrier.DRIVER_FEED: 0.021 + 0.019 * np.sin(wt + 0.4),
     }
 
 
@@ -74,6 +75,7 @@ def test_carrier_known_answers(jittered_time):
     assert figures["pae_pct"] == pytest.approx(100 * (p_out - p_in) / p_dc, rel=2e-3)
     assert figures["compression_db"] == pytest.approx(15.0 - figures["gain_db"], abs=1e-9)
     assert figures["idd_pa_dc_ma"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["idd_driver_dc_ma"] == pytest.approx(21.0, rel=1e-3)
     assert figures["vds_peak_v"] == pytest.approx(2.1 + abs(40 + 10j) * 0.05, rel=2e-3)
     assert figures["vgd_peak_v"] == pytest.approx(
         np.max(np.abs(0.9 - 1.2 * np.cos(W0 * t) - carrier_traces(t)[carrier.DRAIN])), rel=2e-3)
