@@ -4,10 +4,10 @@
 # ==============================================================================
 """Run a design variant through the attempt runs and print one row.
 
-usage: variant_runs.py OUT [--patch FILE]... [--schematic CELL]... [--quick]
+usage: variant_runs.py OUT [--base REV] [--patch FILE]... [--schematic CELL]... [--quick]
                        [--jobs N] [--laws LAW...]
 
-The tracked tree is copied to OUT/tree, each patch is applied to the copy
+The tracked tree (or commit REV) is copied to OUT/tree, each patch is applied to the copy
 (patch -p1), the copy draws its own core (make layout), and the carrier is
 run at 2.1, 2.4 and 2.7 GHz at tt, at 2.4 GHz at slow_hot and slow_cold, and
 at fast_cold across the band at 0 and +3 dBm. The stability testbench runs at
@@ -63,16 +63,21 @@ def drop_layout(config, cell):
     config.write_text(text)
 
 
-def make_tree(out, patches, laws, schematic):
+def make_tree(out, patches, laws, schematic, base):
     tree = out / "tree"
     shutil.rmtree(out, ignore_errors=True)
     tree.mkdir(parents=True)
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, check=True,
-                           capture_output=True).stdout.split(b"\0")
-    for name in filter(None, files):
-        target = tree / name.decode()
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name.decode(), target)
+    if base:
+        archive = subprocess.run(["git", "archive", base], cwd=ROOT, check=True,
+                                 capture_output=True).stdout
+        subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
+    else:
+        files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, check=True,
+                               capture_output=True).stdout.split(b"\0")
+        for name in filter(None, files):
+            target = tree / name.decode()
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name.decode(), target)
     for patch in patches:
         subprocess.run(["patch", "-p1", "-s", "-i", str(Path(patch).resolve())], cwd=tree, check=True)
     subprocess.run(["make", "-s", "layout"], cwd=tree, check=True, stdout=subprocess.DEVNULL)
@@ -120,6 +125,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out", type=Path)
     parser.add_argument("--patch", action="append", default=[])
+    parser.add_argument("--base", help="a commit to copy instead of the work tree")
     parser.add_argument("--quick", action="store_true")
     parser.add_argument("--edges", action="store_true", help="the carrier at tt, 2.1 and 2.7 GHz, alone")
     parser.add_argument("--stability", action="store_true", help="the stability runs alone")
@@ -129,7 +135,7 @@ def main():
     parser.add_argument("--laws", nargs="+", choices=list(LAWS), default=list(LAWS))
     args = parser.parse_args()
     out = args.out.resolve()
-    trees = make_tree(out, args.patch, args.laws, args.schematic)
+    trees = make_tree(out, args.patch, args.laws, args.schematic, args.base)
 
     jobs = []
     for corner, freq, pin in carrier_points(args.quick, args.edges) if not args.stability else ():
