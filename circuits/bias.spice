@@ -46,6 +46,6 @@ xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16
 xcg   VG  VSS             sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2 mult=2                                                $ 2.5 pF, 27 ohm at 2.4 GHz, small against Rg
 
 * driver gate bias
-xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40 $ 200 uA into the driver's reference
+xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36 mult=36 $ 180 uA, 21.8 mA in the driver at tt
 xcd   VBD VSS             sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                                   $ 0.8 pF, the driver's gate resistor blocks RF
 .ends bias

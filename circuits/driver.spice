@@ -1,9 +1,18 @@
 * ==============================================================================
 * driver.spice  Resistive-feedback common-source driver
 * ==============================================================================
-* Junction areas and perimeters are those of the kit's generator for groups of
-* 20 fingers with the drain inside: per finger 0.825 um2 and 5.33 um of drain,
-* 0.8975 um2 and 5.86 um of source. Single fingers carry 1.45 um2 and 10.58 um.
+* Junction areas and perimeters are those of the kit's generator. A group has
+* its drains inside and a source at each end, and its strips are shared out
+* over its fingers, each strip counted as w by its width with the gate edges
+* in the perimeter. At l=0.15 the gate pitch is stretched to 0.48 um, so inner
+* strips are 0.33 um wide and end strips 0.31 um. At l=0.5 every strip is
+* 0.29 um, as on a single finger. Per finger:
+*
+*   finger                        ad      pd      as      ps
+*   group of 20, w=5 l=0.15       0.825   5.33    0.8975  5.86
+*   group of 18, w=15 l=0.5       2.175   15.29   2.4167  16.989
+*   single, w=5                   1.45    10.58   1.45    10.58
+*   single, w=15 l=0.5            4.35    30.58   4.35    30.58
 
 .subckt driver IN DRV VDRV VBD VDD VSS
 
@@ -11,25 +20,29 @@
 * Rf is DC-coupled, so the drain sits at the device's own Vgs (0.8 to 0.9 V)
 * at every supply and corner. A drain set by a resistor drop from VDD tracked
 * the supply and peaked at 2.3 to 2.5 V at fast_cold.
-xrf   DRV  IN   VSS sky130_fd_pr__res_high_po_2p85 l=2.9                                           $ 474 ohm
+xrf   DRV  IN   VSS sky130_fd_pr__res_high_po_2p85 l=2.9                                           $ 474 ohm, more lowers Rollett K near 1.9 GHz
 
 * driver device
 xm1   DRV  IN   VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.825 as=0.8975 pd=5.33 ps=5.86 m=100 mult=100  $ 500 um
 
 * current reference
-* The bias feeds xmr, which sits inside the driver array with the dummies.
-* xmnr copies it into the pfet diode xmpr.
-xmr   VBD  VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ 200 uA at tt
-xmnr  PREF VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdum  VSS  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+* The bias feeds xmr, and xmnr copies it into the pfet diode xmpr. Both sit
+* inside the driver array, between two dummies of their own size. Every mirror
+* device is drawn at l=0.5 because the output conductance of l=0.15 devices
+* spread the driver's current over supply and process.
+xmr   VBD  VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58             $ 180 uA at tt
+xmnr  PREF VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdmr  VSS  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
+xdum  VSS  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2 $ array ends
 
 * drain supply, 1:126 pfet mirror
-* The source holds the driver's current at 20 to 29 mA over the corners (12
-* mA at slow_cold, where the bias core's current is lowest). EN low empties
-* VBD, so the mirror and the driver carry no current in sleep.
-xmpr  PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmps  VDRV PREF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.9056 pd=5.33 ps=5.918 m=126 mult=126 $ 630 um, seven groups of 18
-xdmp  VDD  VDD  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
+* The carrier testbench at 2.4 GHz, on the extracted layout with a 180 uA
+* reference, gives a driver current of 13.7 mA at slow_cold, 18.8 mA at
+* slow_hot, 21.8 mA at tt and 23.2 mA at fast_cold (+3 dBm). EN low empties VBD, so the mirror and the driver carry no current
+* in sleep.
+xmpr  PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmps  VDRV PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=2.175 as=2.4167 pd=15.29 ps=16.989 m=126 mult=126 $ 1890 um, seven groups of 18
+xdmp  VDD  VDD  VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=2 mult=2
 xcpr  PREF VDD      sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                          $ 0.8 pF, holds PREF at RF
 xcd   VDRV VSS      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6                               $ 10.8 pF bypass
 .ends driver

@@ -6,7 +6,10 @@
 
 * drain feed, parallel resonance with Cds at 2f0
 xld   VDD_PA D      coil l=2.4n                                            $ tuned on the extracted drain, 0.58 pF at tt
-xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=22 mult=22       $ 40 pF bypass
+* The bypass keeps the feed coil's f0 current out of the damping resistor,
+* which took 1.4 mW at 2.1 GHz behind 40 pF. More than 60 pF takes Rollett K
+* below 1 near 1.8 GHz at slow_cold with a coil of Q 10 at every frequency.
+xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=33 mult=33       $ 60 pF bypass
 
 * series resonance at 2f0
 xl2   D      N2     coil l=1.85n

@@ -14,7 +14,9 @@
 * Rg holds the device's own negative conductance near 1.3 to 1.5 GHz. With the
 * skin-effect coils the drain network loses less there than with a flat-Q
 * coil, and 354 ohm left the gate conductance at -1.1 mS and K at 0.84 at
-* fast_cold. The drawn gate's 54 fF to the drain took 220 ohm to -0.14 mS.
+* fast_cold. The drawn gate keeps 42 fF to the drain. With a coil of Q 10 at
+* every frequency the gate conductance at fast_cold is 0.25 mS at 201 ohm and
+* -0.24 mS at 220 ohm, and 17 stopper units leave 0.01 mS.
 * The drawn gate adds 2.1 ohm (80 fingers strapped at both ends, half of it
 * in the poly contacts), so the resistor is that much below the stopper's
 * total of 8.7 ohm.

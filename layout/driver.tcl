@@ -6,13 +6,16 @@
 # Sizes
 # ------------------------------------------------------------------------------
 
-# driver array, with the bias pair and dummies
-set fet_w          5.0
-set fet_l          0.15
+# driver array and its end dummies
+set drv_w          5.0
+set drv_l          0.15
 set n_group_nf     20
 set n_group_count  5
 
-# supply mirror, with its diode and dummies
+# current mirrors, with the dummies beside them
+set mirror_l       0.5
+set mirror_n_w     5.0
+set mirror_p_w     15.0
 set p_group_nf     18
 set p_group_count  7
 
@@ -41,7 +44,6 @@ set p_gate_row     0.32
 # ------------------------------------------------------------------------------
 
 set group_gap      1.5
-set single_pitch   1.4
 set ring_clear     0.6
 set ring_tap       0.5
 set ring_metal     0.8
@@ -90,6 +92,27 @@ proc pin {name layer x y index} {
 
 proc snap_up {value} {
     return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
+}
+
+# Finger geometry as the generator tiles it: the gate is stretched to the
+# minimum effective length of 0.185 um, then 0.145 um to each contact. Singles
+# keep 0.96 um between the contacts of neighbours.
+proc fet_geometry {w l} {
+    set half_w   [expr {$w / 2.0}]
+    set single_s [expr {$l / 2.0 + 0.145}]
+    return [dict create \
+        half_w       $half_w \
+        pitch        [expr {2.0 * ([snap_up [expr {max($l, 0.185) / 2.0}]] + 0.145)}] \
+        single_s     $single_s \
+        single_pitch [expr {2.0 * $single_s + 0.96}] \
+        band_top     [expr {$half_w - 0.4}]]
+}
+
+# Magic reads a via back from its GDS cuts, 0.32 um apart, and wants 0.03 um of
+# met1 past that in one direction. On a 0.23 um source or drain strip this
+# holds only for a length of n cuts and 0.1 um.
+proc strip_via {length} {
+    return [expr {floor(($length - 0.1) / 0.32 + 1e-6) * 0.32 + 0.1}]
 }
 
 # Widths of the kit's fixed-width res_high_po cells
@@ -158,15 +181,18 @@ proc draw_cell {cell device params} {
     sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
 }
 
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-set fet  [list w $fet_w l $fet_l guard 0]
-draw_cell driver_ngroup  $nfet [concat $fet nf $n_group_nf]
-draw_cell driver_nsingle $nfet [concat $fet nf 1 topc 1 botc 0]
-draw_cell driver_ndummy  $nfet [concat $fet nf 1 topc 0 botc 1]
-draw_cell driver_pgroup  $pfet [concat $fet nf $p_group_nf]
-draw_cell driver_pdiode  $pfet [concat $fet nf 1 topc 0 botc 1]
-draw_cell driver_pdummy  $pfet [concat $fet nf 1 topc 1 botc 0]
+set nfet     sky130_fd_pr__nfet_01v8
+set pfet     sky130_fd_pr__pfet_01v8
+set drv      [list w $drv_w l $drv_l guard 0]
+set mirror_n [list w $mirror_n_w l $mirror_l guard 0]
+set mirror_p [list w $mirror_p_w l $mirror_l guard 0]
+draw_cell driver_ngroup  $nfet [concat $drv nf $n_group_nf]
+draw_cell driver_ndummy  $nfet [concat $drv nf 1 topc 0 botc 1]
+draw_cell driver_nsingle $nfet [concat $mirror_n nf 1 topc 1 botc 0]
+draw_cell driver_nmdummy $nfet [concat $mirror_n nf 1 topc 0 botc 1]
+draw_cell driver_pgroup  $pfet [concat $mirror_p nf $p_group_nf]
+draw_cell driver_pdiode  $pfet [concat $mirror_p nf 1 topc 0 botc 1]
+draw_cell driver_pdummy  $pfet [concat $mirror_p nf 1 topc 1 botc 0]
 
 draw_cell driver_rf sky130_fd_pr__res_high_po_$rf_name [list l [res_drawn $rf_l] nx 1 guard 0]
 
@@ -181,14 +207,11 @@ box values 0 0 0 0
 # Array geometry
 # ------------------------------------------------------------------------------
 
-# Finger pitch as the generator tiles it: the gate is stretched to the
-# minimum effective length of 0.185 um, then 0.145 um to each contact.
-set half_w    [expr {$fet_w / 2.0}]
-set pitch     [expr {2.0 * ([snap_up [expr {max($fet_l, 0.185) / 2.0}]] + 0.145)}]
-set single_s  [expr {$fet_l / 2.0 + 0.145}]
+set n_fet     [fet_geometry $drv_w $drv_l]
+set m_fet     [fet_geometry $mirror_n_w $mirror_l]
+set p_fet     [fet_geometry $mirror_p_w $mirror_l]
 set side_in   0.315
 set side_out  0.615
-set band_top  [expr {$half_w - 0.4}]
 set ring_half [expr {$ring_metal / 2.0}]
 
 foreach {nf count} [list $n_group_nf $n_group_count $p_group_nf $p_group_count] {
@@ -201,12 +224,14 @@ foreach {nf count} [list $n_group_nf $n_group_count $p_group_nf $p_group_count] 
 }
 
 # Rows in x: groups with the singles in a gap after the middle group, end
-# dummies optional. The ring clears the outermost diffusion or gate strap.
-proc row_plan {x0 nf count singles end_dummies} {
-    global pitch group_gap single_pitch single_s side_out ring_clear ring_tap
-    set span  [expr {$nf * $pitch}]
+# dummies of the groups' own length optional. The ring clears the outermost
+# diffusion or gate strap.
+proc row_plan {x0 group nf count single singles end_dummies} {
+    global group_gap side_out ring_clear ring_tap
+    set span  [expr {$nf * [dict get $group pitch]}]
     set after [expr {$count / 2}]
-    set gap   [expr {($singles + 1) * $single_pitch}]
+    set step  [dict get $single single_pitch]
+    set gap   [expr {($singles + 1) * $step}]
     set x $x0
     set groups {}
     for {set g 0} {$g < $count} {incr g} {
@@ -222,12 +247,14 @@ proc row_plan {x0 nf count singles end_dummies} {
     set gap_x [expr {[lindex $groups $after] - $gap}]
     set xs {}
     for {set k 1} {$k <= $singles} {incr k} {
-        lappend xs [expr {$gap_x + $k * $single_pitch}]
+        lappend xs [expr {$gap_x + $k * $step}]
     }
     if {$end_dummies} {
-        set ends [list [expr {$first - $single_pitch}] [expr {$last + $single_pitch}]]
-        set inner_left  [expr {[lindex $ends 0] - $single_s - 0.145}]
-        set inner_right [expr {[lindex $ends 1] + $single_s + 0.145}]
+        set end_step [dict get $group single_pitch]
+        set end_s    [dict get $group single_s]
+        set ends [list [expr {$first - $end_step}] [expr {$last + $end_step}]]
+        set inner_left  [expr {[lindex $ends 0] - $end_s - 0.145}]
+        set inner_right [expr {[lindex $ends 1] + $end_s + 0.145}]
     } else {
         set ends {}
         set inner_left  [expr {$first - $side_out}]
@@ -246,8 +273,9 @@ proc row_plan {x0 nf count singles end_dummies} {
 # Rows in y, from the gate contact row. A single finger with its gate contact
 # at one end only is drawn off centre by half the difference of its poly ends,
 # so single_dy moves it back into line.
-proc row_heights {gate_row} {
-    global half_w ring_clear ring_tap
+proc row_heights {fet gate_row} {
+    global ring_clear ring_tap
+    set half_w   [dict get $fet half_w]
     set poly_out [expr {$half_w + $gate_row + 0.165}]
     set ring_y   [expr {$poly_out + $ring_clear + $ring_tap / 2.0}]
     return [dict create \
@@ -262,8 +290,10 @@ proc row_heights {gate_row} {
 
 # Groups with their gate straps, via1 on the strap of the gate bus side, drains
 # up and sources down
-proc draw_groups {cell plan y0 heights gate_side} {
-    global pitch side_in side_out band_top
+proc draw_groups {cell plan y0 heights fet gate_side} {
+    global side_in side_out
+    set pitch    [dict get $fet pitch]
+    set band_top [dict get $fet band_top]
     set span [dict get $plan span]
     set nf   [expr {round($span / $pitch)}]
     set pad_in  [dict get $heights pad_in]
@@ -283,12 +313,13 @@ proc draw_groups {cell plan y0 heights gate_side} {
             rect via1 [expr {$xa + 0.15}] [expr {$y0 - $pad_out + 0.07}] [expr {$xb - 0.15}] [expr {$y0 - $pad_in - 0.07}]
         }
 
+        set via_h [strip_via [expr {$band_top - 0.4}]]
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$x0 + $k * $pitch}]
             if {$k % 2} {
-                rect via1 [expr {$xs - 0.13}] [expr {$y0 + 0.3}] [expr {$xs + 0.13}] [expr {$y0 + $band_top - 0.1}]
+                rect via1 [expr {$xs - 0.13}] [expr {$y0 + 0.3}] [expr {$xs + 0.13}] [expr {$y0 + 0.3 + $via_h}]
             } else {
-                rect via1 [expr {$xs - 0.13}] [expr {$y0 - $band_top + 0.1}] [expr {$xs + 0.13}] [expr {$y0 - 0.3}]
+                rect via1 [expr {$xs - 0.13}] [expr {$y0 - 0.3 - $via_h}] [expr {$xs + 0.13}] [expr {$y0 - 0.3}]
             }
         }
     }
@@ -316,8 +347,9 @@ proc draw_ring {plan y0 heights tap contact} {
 
 # Dummy shorted by one m1 block over its strips and gate pad, out to the ring
 # below (side 1) or above (side -1)
-proc draw_dummy {cell x y0 dy ring_in side} {
-    global single_s half_w
+proc draw_dummy {cell fet x y0 dy ring_in side} {
+    set single_s [dict get $fet single_s]
+    set half_w   [dict get $fet half_w]
     place $cell $x [expr {$y0 - $side * $dy}]
     rect m1 [expr {$x - $single_s - 0.115}] [expr {$y0 - $side * $ring_in}] [expr {$x + $single_s + 0.115}] [expr {$y0 + $side * $half_w}]
 }
@@ -326,32 +358,39 @@ proc draw_dummy {cell x y0 dy ring_in side} {
 # Driver array
 # ------------------------------------------------------------------------------
 
-# DUM xmr xmnr DUM in the gap, DUM at both ends
-set n_plan [row_plan 0.0 $n_group_nf $n_group_count 4 1]
-set n_h    [row_heights $n_gate_row]
-set n_ring_y  [dict get $n_h ring_y]
-set n_ring_in [dict get $n_h ring_in]
-set n_pad_in  [dict get $n_h pad_in]
-set n_pad_top [dict get $n_h pad_top]
-set n_dy      [dict get $n_h single_dy]
+# DUM xmr xmnr DUM in the gap at the mirror's length, DUM at both ends at
+# the driver's. Both have the driver's width, so one set of heights serves.
+set n_half_w   [dict get $n_fet half_w]
+set n_band_top [dict get $n_fet band_top]
+set n_plan     [row_plan 0.0 $n_fet $n_group_nf $n_group_count $m_fet 4 1]
+set n_h        [row_heights $n_fet $n_gate_row]
+set n_ring_y   [dict get $n_h ring_y]
+set n_ring_in  [dict get $n_h ring_in]
+set n_pad_in   [dict get $n_h pad_in]
+set n_pad_top  [dict get $n_h pad_top]
+set n_dy       [dict get $n_h single_dy]
 lassign [dict get $n_plan singles] n_dum_left mr_x mnr_x n_dum_right
 
-draw_groups driver_ngroup $n_plan 0.0 $n_h 1
+draw_groups driver_ngroup $n_plan 0.0 $n_h $n_fet 1
 draw_ring $n_plan 0.0 $n_h psd psc
 
-foreach x [concat [dict get $n_plan ends] $n_dum_left $n_dum_right] {
-    draw_dummy driver_ndummy $x 0.0 $n_dy $n_ring_in 1
+foreach x [dict get $n_plan ends] {
+    draw_dummy driver_ndummy $n_fet $x 0.0 $n_dy $n_ring_in 1
+}
+foreach x [list $n_dum_left $n_dum_right] {
+    draw_dummy driver_nmdummy $m_fet $x 0.0 $n_dy $n_ring_in 1
 }
 
 # xmr and xmnr, gates joined, sources to the ring
+set m_single_s [dict get $m_fet single_s]
 place driver_nsingle $mr_x $n_dy
 place driver_nsingle $mnr_x $n_dy
-set mr_drain  [expr {$mr_x + $single_s}]
-set mnr_drain [expr {$mnr_x + $single_s}]
+set mr_drain  [expr {$mr_x + $m_single_s}]
+set mnr_drain [expr {$mnr_x + $m_single_s}]
 rect m1 [expr {$mr_x - 0.145}] $n_pad_in [expr {$mnr_x + 0.145}] $n_pad_top
-rect m1 [expr {$mr_drain - 0.115}] [expr {$half_w - 0.1}] [expr {$mr_drain + 0.115}] $n_pad_top
+rect m1 [expr {$mr_drain - 0.115}] [expr {$n_half_w - 0.1}] [expr {$mr_drain + 0.115}] $n_pad_top
 foreach x [list $mr_x $mnr_x] {
-    set xs [expr {$x - $single_s}]
+    set xs [expr {$x - $m_single_s}]
     rect m1 [expr {$xs - 0.115}] -$n_ring_in [expr {$xs + 0.115}] 0
 }
 
@@ -384,14 +423,14 @@ set pref_right [expr {$pref_x + $riser_w / 2.0}]
 set drv_m2 [list $n_bus_left $n_split_left $n_split_right $n_bus_right]
 set drv_m3 [list $n_bus_left [expr {$pref_left - 0.5}] [expr {$pref_right + 0.5}] $n_bus_right]
 foreach {x0 x1} $drv_m2 {
-    rect m2 $x0 0.2 $x1 $band_top
-    rect via2 [expr {$x0 + 0.1}] 0.3 [expr {$x1 - 0.1}] [expr {$band_top - 0.1}]
+    rect m2 $x0 0.2 $x1 $n_band_top
+    rect via2 [expr {$x0 + 0.1}] 0.3 [expr {$x1 - 0.1}] [expr {$n_band_top - 0.1}]
 }
 foreach {x0 x1} $drv_m3 {
-    rect m3 $x0 0.2 $x1 $band_top
-    rect via3 [expr {$x0 + 0.1}] 0.3 [expr {$x1 - 0.1}] [expr {$band_top - 0.1}]
+    rect m3 $x0 0.2 $x1 $n_band_top
+    rect via3 [expr {$x0 + 0.1}] 0.3 [expr {$x1 - 0.1}] [expr {$n_band_top - 0.1}]
 }
-rect m4 $n_bus_left 0.2 $n_bus_right $band_top
+rect m4 $n_bus_left 0.2 $n_bus_right $n_band_top
 
 # IN gate bus
 set n_gate_top [dict get $n_h gate_top]
@@ -399,31 +438,35 @@ rect m2 $n_bus_left $n_pad_in $n_bus_right $n_gate_top
 
 # VBD: xmr drain down past the ring
 set vbd_y [expr {$vss_bottom - 1.5}]
-rect via1 [expr {$mr_drain - 0.13}] [expr {0.1 - $half_w}] [expr {$mr_drain + 0.13}] -0.3
+rect via1 [expr {$mr_drain - 0.13}] [expr {0.1 - $n_half_w}] [expr {$mr_drain + 0.13}] -0.3
 rect m2 [expr {$mr_drain - 0.2}] [expr {$vbd_y - 0.4}] [expr {$mr_drain + 0.2}] -0.2
 rect m2 [expr {$mr_drain - 0.6}] [expr {$vbd_y - 0.4}] [expr {$mr_drain + 0.6}] [expr {$vbd_y + 0.4}]
 
 # PREF: xmnr drain up to met3
-rect via1 [expr {$pref_x - 0.13}] 0.3 [expr {$pref_x + 0.13}] [expr {$band_top - 0.1}]
-rect m2 $pref_left 0.2 $pref_right $band_top
-rect via2 [expr {$pref_left + 0.05}] 0.3 [expr {$pref_right - 0.05}] [expr {$band_top - 0.1}]
+rect via1 [expr {$pref_x - 0.13}] 0.3 [expr {$pref_x + 0.13}] [expr {$n_band_top - 0.1}]
+rect m2 $pref_left 0.2 $pref_right $n_band_top
+rect via2 [expr {$pref_left + 0.05}] 0.3 [expr {$pref_right - 0.05}] [expr {$n_band_top - 0.1}]
 
 # ------------------------------------------------------------------------------
 # Feedback resistor
 # ------------------------------------------------------------------------------
 
-# DRV band at its lower end, IN bus brought up to its upper end
-set rf_drawn [res_drawn $rf_l]
-set rf_w     [res_width $rf_name]
-set rf_x     [expr {$n_ring_left - $ring_half - $res_clear - $rf_w / 2.0}]
-set rf_y     [expr {0.2 + $rf_drawn / 2.0 + 1.85}]
-set rf_top_y [expr {$rf_y + $rf_drawn / 2.0 + 2.1}]
+# IN bus brought up to its upper end, DRV band down to its lower end. The
+# upper end is held one res_clear below the supply mirror's row, so a longer
+# Rf reaches down past the VSS band instead of lifting the mirror.
+set rf_drawn  [res_drawn $rf_l]
+set rf_w      [res_width $rf_name]
+set rf_x      [expr {$n_ring_left - $ring_half - $res_clear - $rf_w / 2.0}]
+set rf_limit  [expr {$n_ring_y + $ring_half + $row_gap - $res_clear}]
+set rf_y      [expr {min(0.2 + $rf_drawn / 2.0 + 1.85, $rf_limit - $rf_drawn / 2.0 - 2.1)}]
+set rf_top_y  [expr {$rf_y + $rf_drawn / 2.0 + 2.1}]
 place driver_rf $rf_x $rf_y
 
 set rf_bottom [res_end $rf_x $rf_y $rf_w $rf_drawn bottom]
 set rf_top    [res_end $rf_x $rf_y $rf_w $rf_drawn top]
 via_stack $rf_bottom 0 2
-rect m3 [lindex $rf_bottom 0] 0.2 $n_bus_left $band_top
+rect m3 [lindex $rf_bottom 0] [lindex $rf_bottom 1] [lindex $rf_bottom 2] $n_band_top
+rect m3 [lindex $rf_bottom 0] 0.2 $n_bus_left $n_band_top
 
 lassign $rf_top x0 y0 x1 y1
 rect m2 $x0 $n_pad_in $n_bus_left $n_gate_top
@@ -435,11 +478,14 @@ rect via1 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1
 # ------------------------------------------------------------------------------
 
 # DUM xmpr DUM in the gap, no end dummies, centred over the driver array
-set p_h      [row_heights $p_gate_row]
-set p_ring_y [dict get $p_h ring_y]
-set p_plan   [row_plan 0.0 $p_group_nf $p_group_count 3 0]
-set shift    [expr {($n_ring_left + $n_ring_right - [dict get $p_plan ring_left] - [dict get $p_plan ring_right]) / 2.0}]
-set p_plan   [row_plan $shift $p_group_nf $p_group_count 3 0]
+set p_half_w   [dict get $p_fet half_w]
+set p_band_top [dict get $p_fet band_top]
+set p_single_s [dict get $p_fet single_s]
+set p_h        [row_heights $p_fet $p_gate_row]
+set p_ring_y   [dict get $p_h ring_y]
+set p_plan     [row_plan 0.0 $p_fet $p_group_nf $p_group_count $p_fet 3 0]
+set shift      [expr {($n_ring_left + $n_ring_right - [dict get $p_plan ring_left] - [dict get $p_plan ring_right]) / 2.0}]
+set p_plan     [row_plan $shift $p_fet $p_group_nf $p_group_count $p_fet 3 0]
 
 set well_half [expr {$p_ring_y + $ring_tap / 2.0 + $well_margin}]
 set p_y [expr {max($n_ring_y + $ring_half + $row_gap, $rf_top_y + $res_clear) + $well_half}]
@@ -450,7 +496,7 @@ set p_pad_out [dict get $p_h pad_out]
 set p_dy      [dict get $p_h single_dy]
 lassign [dict get $p_plan singles] p_dum_left mpr_x p_dum_right
 
-draw_groups driver_pgroup $p_plan $p_y $p_h -1
+draw_groups driver_pgroup $p_plan $p_y $p_h $p_fet -1
 draw_ring $p_plan $p_y $p_h nsd nsc
 
 set p_ring_left  [dict get $p_plan ring_left]
@@ -459,15 +505,15 @@ set t [expr {$ring_tap / 2.0 + $well_margin}]
 rect nwell [expr {$p_ring_left - $t}] [expr {$p_y - $well_half}] [expr {$p_ring_right + $t}] [expr {$p_y + $well_half}]
 
 foreach x [list $p_dum_left $p_dum_right] {
-    draw_dummy driver_pdummy $x $p_y $p_dy $p_ring_in -1
+    draw_dummy driver_pdummy $p_fet $x $p_y $p_dy $p_ring_in -1
 }
 
 # xmpr: gate pad down to the gate bus, drain to the pad, source to the ring
 place driver_pdiode $mpr_x [expr {$p_y - $p_dy}]
-set mpr_drain  [expr {$mpr_x + $single_s}]
-set mpr_source [expr {$mpr_x - $single_s}]
+set mpr_drain  [expr {$mpr_x + $p_single_s}]
+set mpr_source [expr {$mpr_x - $p_single_s}]
 rect m1 [expr {$mpr_x - 0.3}] [expr {$p_y - $p_pad_out}] [expr {$mpr_drain + 0.115}] [expr {$p_y - $p_pad_in}]
-rect m1 [expr {$mpr_drain - 0.115}] [expr {$p_y - $p_pad_in}] [expr {$mpr_drain + 0.115}] [expr {$p_y - $half_w + 0.1}]
+rect m1 [expr {$mpr_drain - 0.115}] [expr {$p_y - $p_pad_in}] [expr {$mpr_drain + 0.115}] [expr {$p_y - $p_half_w + 0.1}]
 rect via1 [expr {$mpr_x - 0.2}] [expr {$p_y - $p_pad_out + 0.07}] [expr {$mpr_x + 0.2}] [expr {$p_y - $p_pad_in - 0.07}]
 rect m1 [expr {$mpr_source - 0.115}] $p_y [expr {$mpr_source + 0.115}] [expr {$p_y + $p_ring_in}]
 
@@ -480,7 +526,7 @@ set p_bus_right [dict get $p_plan bus_right]
 set p_mid       [expr {($p_bus_left + $p_bus_right) / 2.0}]
 
 # VDD on met2 to met4 over the sources, met2 on to both ring sides
-set y0 [expr {$p_y - $band_top}]
+set y0 [expr {$p_y - $p_band_top}]
 set y1 [expr {$p_y - 0.2}]
 rect m2 [expr {$p_ring_left - $ring_half}] $y0 [expr {$p_ring_right + $ring_half}] $y1
 foreach x [list $p_ring_left $p_ring_right] {
@@ -489,7 +535,7 @@ foreach x [list $p_ring_left $p_ring_right] {
 
 # VDRV on met2 to met4 over the drains
 set y2 [expr {$p_y + 0.2}]
-set y3 [expr {$p_y + $band_top}]
+set y3 [expr {$p_y + $p_band_top}]
 rect m2 $p_bus_left $y2 $p_bus_right $y3
 
 foreach {y0 y1} [list $y0 $y1 $y2 $y3] {
@@ -515,8 +561,14 @@ rect via2 [expr {$pref_left + 0.05}] [expr {$p_y - $p_gate_top + 0.1}] [expr {$p
 
 set cap_y [expr {$p_y + $p_ring_y + $ring_half + $cap_clear}]
 
-# Places one array of units and returns its met3 and met5 extent. The unit
-# outline and the 1.2 um step are the generator's own.
+# Width of one array of units. The unit outline and the 1.2 um step are the
+# generator's own.
+proc cap_width {side units rows} {
+    set cols [expr {($units + $rows - 1) / $rows}]
+    return [expr {$cols * ($side + 1.86) + ($cols - 1) * 1.2}]
+}
+
+# Places one array of units and returns its met3 and met5 extent
 proc cap_array {cell side units rows x0 y0} {
     set half_x [expr {$side / 2.0 + 0.93}]
     set half_y [expr {$side / 2.0 + 0.2}]
@@ -534,7 +586,7 @@ proc cap_array {cell side units rows x0 y0} {
         set d  [expr {$side / 2.0}]
         rect via4 [expr {$cx + $c0 + 0.7}] [expr {$cy - $d + 0.7}] [expr {$cx + $c1 - 0.7}] [expr {$cy + $d - 0.7}]
     }
-    set x1 [expr {$x0 + ($cols - 1) * $step_x + 2 * $half_x}]
+    set x1 [expr {$x0 + [cap_width $side $units $rows]}]
     set y1 [expr {$y0 + ($rows - 1) * $step_y + 2 * $half_y}]
     if {$units < $rows} {
         set y1 [expr {$y0 + ($units - 1) * $step_y + 2 * $half_y}]
@@ -553,8 +605,13 @@ proc cap_array {cell side units rows x0 y0} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# xcd moves right, off xcpr, where the supply mirror is wider than both
+# arrays, so the VSS riser beside the rings still lands under it.
+set vss_x   [expr {max($n_ring_right, $p_ring_right) + $ring_half + $well_margin + 2.0 + $vss_riser_w / 2.0}]
 set cpr_box [cap_array driver_cpr $cpr_side $cpr_units $cpr_rows [expr {$column_x - 2.0}] $cap_y]
-set cd_box  [cap_array driver_cd $cd_side $cd_units $cd_rows [expr {[lindex $cpr_box 2] + $cap_gap + 1.0}] $cap_y]
+set cd_x    [expr {max([lindex $cpr_box 2] + $cap_gap + 1.0, \
+                       $vss_x + $vss_riser_w / 2.0 + 1.0 - [cap_width $cd_side $cd_units $cd_rows])}]
+set cd_box  [cap_array driver_cd $cd_side $cd_units $cd_rows $cd_x $cap_y]
 
 # ------------------------------------------------------------------------------
 # Capacitor wiring
@@ -580,11 +637,10 @@ set x1 [expr {$x0 + $vdrv_riser_w}]
 if {$x1 > $p_bus_right - 1.0} {
     error "the VDRV riser misses the drain band"
 }
-rect via4 [expr {$x0 + 0.15}] [expr {$p_y + 0.35}] [expr {$x1 - 0.15}] [expr {$p_y + $band_top - 0.15}]
+rect via4 [expr {$x0 + 0.15}] [expr {$p_y + 0.35}] [expr {$x1 - 0.15}] [expr {$p_y + $p_band_top - 0.15}]
 rect m5 $x0 [expr {$p_y + 0.2}] $x1 [expr {[lindex $cd_box 1] + 1.0}]
 
 # VSS: source band out to the right and up to the bottom plates of xcd
-set vss_x [expr {max($n_ring_right, $p_ring_right) + $ring_half + $well_margin + 2.0 + $vss_riser_w / 2.0}]
 if {$vss_x + $vss_riser_w / 2.0 > [lindex $cd_box 2] - 1.0} {
     error "the VSS riser misses xcd"
 }
@@ -598,14 +654,15 @@ rect m3 [expr {$vss_x - $vss_riser_w / 2.0}] $vss_bottom [expr {$vss_x + $vss_ri
 # Capacitance-only extraction leaves these out, so they are printed here:
 # from the farthest drain strip to the port label at the middle of each band,
 # as if that strip carried the whole current.
-set band_h [expr {$band_top - 0.2}]
+set n_band_h [expr {$n_band_top - 0.2}]
+set p_band_h [expr {$p_band_top - 0.2}]
 set drv_layers [list $rs_m2 $drv_m2 $rs_m3 $drv_m3 $rs_m4 [list $n_bus_left $n_bus_right]]
-set drv_ohms [expr {max([band_ohms [dict get $n_plan first] $n_mid $band_h $drv_layers], \
-                        [band_ohms $n_mid [dict get $n_plan last] $band_h $drv_layers])}]
+set drv_ohms [expr {max([band_ohms [dict get $n_plan first] $n_mid $n_band_h $drv_layers], \
+                        [band_ohms $n_mid [dict get $n_plan last] $n_band_h $drv_layers])}]
 set p_span [list $p_bus_left $p_bus_right]
 set vdrv_layers [list $rs_m2 $p_span $rs_m3 $p_span $rs_m4 $p_span]
-set vdrv_ohms [expr {max([band_ohms [dict get $p_plan first] $p_mid $band_h $vdrv_layers], \
-                         [band_ohms $p_mid [dict get $p_plan last] $band_h $vdrv_layers])}]
+set vdrv_ohms [expr {max([band_ohms [dict get $p_plan first] $p_mid $p_band_h $vdrv_layers], \
+                         [band_ohms $p_mid [dict get $p_plan last] $p_band_h $vdrv_layers])}]
 puts [format "driver: DRV bus %.3f ohm, VDRV bus %.3f ohm, farthest strip to port" $drv_ohms $vdrv_ohms]
 
 # ------------------------------------------------------------------------------
@@ -613,10 +670,10 @@ puts [format "driver: DRV bus %.3f ohm, VDRV bus %.3f ohm, farthest strip to por
 # ------------------------------------------------------------------------------
 
 pin IN   m2 $n_mid [expr {($n_pad_in + $n_gate_top) / 2.0}] 1
-pin DRV  m4 $n_mid [expr {($band_top + 0.2) / 2.0}] 2
-pin VDRV m4 $p_mid [expr {$p_y + ($band_top + 0.2) / 2.0}] 3
+pin DRV  m4 $n_mid [expr {($n_band_top + 0.2) / 2.0}] 2
+pin VDRV m4 $p_mid [expr {$p_y + ($p_band_top + 0.2) / 2.0}] 3
 pin VBD  m2 $mr_drain $vbd_y 4
-pin VDD  m4 $p_mid [expr {$p_y - ($band_top + 0.2) / 2.0}] 5
+pin VDD  m4 $p_mid [expr {$p_y - ($p_band_top + 0.2) / 2.0}] 5
 pin VSS  m3 $n_mid [expr {($vss_bottom - 0.2) / 2.0}] 6
 tag PREF m2 $p_mid [expr {$p_y - ($p_pad_in + $p_gate_top) / 2.0}]
 
