@@ -300,3 +300,49 @@ model now holds the output amplitude and phase of its top step, as a
 saturated stage does, and the EVM is measured at every corner (-12.4 to
 -24.6 dB). The peak input that the EVM signal needs is printed and held
 to the rated +3 dBm by the row evm_drive.
+
+33. Feedback resistor raised for gain
+-------------------------------------
+
+Raising the driver's feedback resistor from 474 ohm to 700 ohm and 1.05
+kohm (carrier at tt, extracted core) lifted PAE at 2.1 and 2.7 GHz from
+28.5% and 28.2% to 29.1% and 29.4%, and to 29.3% and 29.7%. The stability
+testbench then gave Rollett K of 0.73 and 0.51 at slow_cold near 1.9 GHz,
+where the driver's drain resonates with its feed coil. The resistor stays
+at 474 ohm.
+
+34. Supply bypass against stability
+-----------------------------------
+
+The loss table showed the supply damping resistor taking 1.4 mW at 2.1 GHz
+(schematic run, tt), from the feed coil's f0 current returning through a
+40 pF bypass. 80 and 120 pF lifted PAE at 2.1 GHz by 0.7 and 1.0 points
+(carrier, tt, extracted), but with a coil of Q 10 at every frequency
+Rollett K at slow_cold fell to 1.00 and 0.96 near 1.8 GHz, because the
+same resistor damps the drain network there. The bypass is 60 pF (K 1.04
+with that coil).
+
+35. Bound with an ideal regulator, unstable in AC
+-------------------------------------------------
+
+The class-AB driver fed from a held VDRV was tried with a behavioural
+error amplifier driving the kit's pfet pass device, as a bound for a real
+regulator. Its stability testbench gave Rollett K of -3000 to -9800 at tt
+and fast_cold with the skin-effect and flat-Q coils. That is the
+behavioural amplifier's own loop, which has no designed compensation, and
+not a property of the amplifier. Its PAE figures are kept as a bound and
+its stability figures are not.
+
+36. Flat-inductance coil law not settled in the carrier
+-------------------------------------------------------
+
+A coil with a flat inductance needs its loss to rise from the DC share to
+the full ESR below about 1 MHz, which gives the feed coil Ld a 3.5 ohm
+section with a 159 ns time constant. The carrier settles for 25 ns, so
+under drive the drain's DC level was still 55 mV low at the end of the
+run, and output and PAE read 0.14 dB and 0.8 points low (tt, 2.4 GHz,
+extracted core; 1500 settling periods gave 15.20 dBm against 15.06 dBm),
+while the settling row read 0.002 dB because the droop changes slowly
+against the last two windows. A 30 MHz corner would settle, at 65% more
+inductance at 0.1 GHz. The bracket keeps the 1 MHz law, and its carrier
+figures with that coil are low by that much.

@@ -33,59 +33,20 @@ curves and the port note.
 ## Results
 
 The table below is `spec/table.md` of the sign-off run `signoff run signoff/ccf_pa.toml`
-on commit 1c7aaef (2026-12-21), in a CI run of `.ci/run` on a clean clone with an empty
+in a CI run of `.ci/run` on a clean clone of commit @@COMMIT (2026-12-21) with an empty
 HOME. The power stage and the driver are simulated from their extracted layout
 (capacitance only), the bias, coils and passive blocks from their schematic;
 signoff marks every row "on the schematic" because some blocks stay schematic.
 The EVM row comes from the behavioural model, fitted at each corner to a drive
-sweep of that same netlist. Its verdict was SIGNOFF OPEN: the five rows still
-missed stand in `signoff/pending` with their best figures and recorded attempts.
+sweep of that same netlist. Its verdict was SIGNOFF OPEN: the three rows still
+missed (pae_band, load_z2 and load_z3) stand in `signoff/pending` with their best
+figures and recorded attempts.
 The column Where names the worst case by its corner, its carrier frequency in Hz
 and, where it is not the rated 0 dBm, its input power. The drawn cells' own
 configurations, `signoff/power_stage.toml` and `signoff/driver.toml`, ended
-SIGNOFF PASS in the same run, and both planted faults of the amplifier were caught.
+SIGNOFF PASS in the same run, and every planted fault was caught.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Saturated output into 50 ohm at 2.4 GHz, extracted core | at least 13 | 13.51 | dBm | slow_cold freq=2400000000.0 | 13.51 | 16.131 | met on the schematic |
-| PAE at saturation, 2.1 to 2.7 GHz, extracted core | at least 30 | 28.172 | % | tt freq=2700000000.0 | 28.172 | 31.437 | missed on the schematic |
-| PAE at saturation at 2.4 GHz at every corner, extracted core | at least 22 | 28.793 | % | slow_hot freq=2400000000.0 | 28.793 | 31.995 | met on the schematic |
-| Rollett K, minimum over 0.1 to 8 GHz at quiescent bias | at least 1 | 1.2137 |  | slow_cold | 1.2137 | 1.8166 | met on the schematic |
-| Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.86288 |  | fast_cold | 0.73372 | 0.86288 | met on the schematic |
-| Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.6567 | V | fast_cold freq=2100000000.0 | 3.2472 | 4.6567 | met on the schematic |
-| DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 101.96 | mW | tt freq=2250000000.0 | 97.433 | 101.96 | met on the schematic |
-| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -32.108 | dB | slow_cold | -33.884 | -32.108 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.171 | dB | tt freq=2400000000.0 | 15.171 | 15.171 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.513 | dB | slow_cold freq=2400000000.0 | 13.513 | 16.133 | met on the schematic |
-| Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.082 | dBm | tt freq=2400000000.0 sample 3 | 15.082 | 15.281 | met on the schematic |
-| PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 31.247 | % | tt freq=2400000000.0 sample 8 | 31.247 | 31.772 | met on the schematic |
-| Enable to power-stage idle current within 10% of its final value | at most 1000 | 144.45 | ns | slow_cold | 95.886 | 144.45 | met on the schematic |
-| Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 153.75 | ns | slow_cold sample 8 | 123.83 | 153.75 | met on the schematic |
-| Model against transistors on output 1 dB compression point | at most 0.5 | 0.047576 | dB | fast_cold | 0.002342 | 0.047576 | met on the schematic |
-| PAE at saturation at 2.4 GHz, typical corner | at least 40 | 31.437 | % | tt freq=2400000000.0 | 31.437 | 31.437 | missed on the schematic (stretch) |
-| Saturated output at 2.0 and 2.8 GHz | at least 13 | 11.669 | dBm | slow_cold freq=2800000000.0 | 11.669 | 15.591 | missed on the schematic (stretch) |
-| CCF gamma of the drain load at f0, intrinsic plane, typical | at most 0.2 | 0.15167 |  | tt freq=2700000000.0 | 0.046273 | 0.15167 | met on the schematic |
-| CCF gamma of the drain load at f0, intrinsic plane, every corner | at most 0.25 | 0.22253 |  | slow_cold freq=2700000000.0 | 0.039537 | 0.22253 | met on the schematic |
-| Second-harmonic load magnitude, intrinsic plane | at most 14 | 22.753 | ohm | fast_cold freq=2100000000.0 | 4.2259 | 22.753 | missed on the schematic |
-| Third-harmonic load magnitude, intrinsic plane | at least 60 | 32.092 | ohm | fast_cold freq=2100000000.0 | 32.092 | 82.855 | missed on the schematic |
-| Quality factor of the coil model at 2.4 GHz | at least 9.9, at most 10.1 | 9.9998 |  | tt | 9.9998 | 9.9998 | met on the schematic |
-| DC resistance of the coil model against its 2.4 GHz ESR | at most 5 | 2 | % | tt | 2 | 2 | met on the schematic |
-| Real part of the admittance into the power-stage gate, 0.1 to 8 GHz | at least 0 | 0.40021 | mS | fast_cold | 0.40021 | 2.352 | met on the schematic |
-| Peak drain-source voltage of the driver device at the rated drive | at most 2.2 | 2.2089 | V | fast_cold freq=2400000000.0 | 1.4423 | 2.2089 | missed on the schematic |
-| Peak gate-drain voltage of the driver device at the rated drive | at most 2.2 | 1.6731 | V | slow_hot freq=2100000000.0 | 1.2112 | 1.6731 | met on the schematic |
-| Peak drain-source voltage of the power device at +3 dBm input | at most 5 | 4.5782 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 4.474 | 4.5782 | met on the schematic |
-| Peak drain-source voltage of the driver device at +3 dBm input | at most 2.2 | 2.2463 | V | fast_cold freq=2400000000.0 pin_dbm=3 | 2.1502 | 2.2463 | missed on the schematic |
-| Peak gate-drain voltage of the driver device at +3 dBm input | at most 2.2 | 1.9806 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.7831 | 1.9806 | met on the schematic |
-| Compression at the rated drive, 2.4 GHz, defines saturation | at least 2 | 6.7928 | dB | tt freq=2400000000.0 | 6.7928 | 6.7928 | met on the schematic |
-| Output change between the last two windows of ten periods | at most 0.05 | 0.0055434 | dB | fast_cold freq=2400000000.0 | 0.0012607 | 0.0055434 | met on the schematic |
-| Peak drain current of the power device at the rated drive | at most 150 | 95.086 | mA | fast_cold freq=2700000000.0 | 63.075 | 95.086 | met on the schematic |
-| DC current of the power stage at the rated drive | at most 50 | 32.019 | mA | fast_cold freq=2400000000.0 | 22.606 | 32.019 | met on the schematic |
-| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -10.618 | dBm | slow_hot | -11.82 | -10.618 | met on the schematic |
-| Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 106.41 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 99.307 | 106.41 | met on the schematic |
-| Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 0.021468 | ns | slow_cold | 0 | 0.021468 | met on the schematic |
-| Idle current settled after a 100 us supply ramp with EN tied high | at most 1000 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Output at quiescent bias after enable, no oscillation | at most -60 | -166.99 | dBm | tt | -166.99 | -166.99 | met on the schematic |
-| Supply current with EN low | at most 10 | 0.12699 | uA | slow_hot | 0.0023631 | 0.12699 | met on the schematic (stretch) |
+@@TABLE
 
 ## Use
 
@@ -102,7 +63,8 @@ Longer runs are make targets whose results are committed under `doc/`:
 |--------------------|--------------|
 | `make layout-plot` | picture of the drawn cells, `doc/layout.png` |
 | `make crossings`   | each block's shortest testbench at the crossing corners, `doc/crossings.rst` |
-| `make bracket`     | network, carrier and stability with a flat-Q coil against the design's coil, `doc/coil_bracket.rst` |
+| `make bracket`     | network, carrier, stability and coil testbenches with each of three coil laws, `doc/coil_bracket.rst` |
+| `make losses`      | power lost in each part at 2.1, 2.4 and 2.7 GHz at tt, schematic and extracted, `doc/losses.rst` |
 | `make bus-run`     | the extracted carrier with the drawn buses' resistance, `doc/bus_resistance.txt` |
 | `make drive`       | output, gain, PAE and the model's AM-AM and AM-PM against drive at tt, `doc/drive.png` |
 | `make band`        | output, PAE and harmonics from 2.0 to 2.8 GHz at tt and slow_hot, `doc/band.png` and `doc/band.rst` |
@@ -132,5 +94,5 @@ list, `signoff/pending`, which CI prints.
 | `ccf_pa`    | Python measurement code (PAE, harmonics, gamma, Rollett K, start-up time) and the behavioural model with its EVM |
 | `signoff`   | sign-off configurations, the locked limits, the pending list and the crossing corners |
 | `tests`     | pytest tests, planted faults, test inputs (`cases`, `fixtures`) |
-| `scripts`   | coil model fit, datasheet plots and tables, crossing, bracket and bus-resistance runs |
+| `scripts`   | coil model fit, datasheet plots and tables, crossing, bracket, loss, bus-resistance and attempt runs |
 | `doc`       | datasheet, design review, design failures |
