@@ -143,7 +143,8 @@ def point(job):
 # Figure and table
 # ------------------------------------------------------------------------------
 
-def revision():
+def revision_state():
+    """Short commit of the work tree and whether tracked files differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                             capture_output=True, text=True).stdout.strip()
 
@@ -151,6 +152,11 @@ def revision():
     changed = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain",
                               "--untracked-files=no"], cwd=ROOT, check=True,
                              capture_output=True, text=True).stdout.strip()
+    return commit, bool(changed)
+
+
+def revision():
+    commit, changed = revision_state()
     return f"{commit} with local changes" if changed else commit
 
 

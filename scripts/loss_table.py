@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from ccf_pa import losses  # noqa: E402
 from ccf_pa.traces import TraceError, read_values  # noqa: E402
+from band_curves import revision_state  # noqa: E402
 from coil_bracket import copy_tree  # noqa: E402
 
 CONFIG = "signoff/ccf_pa.toml"
@@ -41,17 +42,6 @@ class RunError(Exception):
 # ------------------------------------------------------------------------------
 # Trees and runs
 # ------------------------------------------------------------------------------
-
-def revision():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                            capture_output=True, text=True).stdout.strip()
-
-    # no-optional-locks keeps status from refreshing the index
-    changed = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain",
-                              "--untracked-files=no"], cwd=ROOT, check=True,
-                             capture_output=True, text=True).stdout.strip()
-    return commit, bool(changed)
-
 
 def add_saves(deck, schematic):
     """Save the loss traces and write them next to carrier.dat."""
@@ -245,7 +235,7 @@ def main():
         sys.exit(__doc__)
     build, out_rst = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
 
-    commit, dirty = revision()
+    commit, dirty = revision_state()
     for kind, schematic in KINDS.items():
         copy_tree(build / kind)
         add_saves(build / kind / "benches" / "carrier.sp", schematic)

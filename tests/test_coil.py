@@ -29,18 +29,21 @@ def restore_law():
     coil_ladder.EXPONENT, coil_ladder.CORNERS_HZ = coil_ladder.LAWS["skin"]
 
 
-def test_q_is_ten_at_f0():
-    _, _, z = ladder("skin")
+@pytest.mark.parametrize("law", ["skin", "flat_l"])
+def test_q_is_ten_at_f0(law):
+    _, _, z = ladder(law)
     assert z(F0).imag / z(F0).real == pytest.approx(10.0, rel=1e-3)
 
 
-def test_inductance_is_one_nanohenry_at_f0():
-    _, _, z = ladder("skin")
+@pytest.mark.parametrize("law", ["skin", "flat_l"])
+def test_inductance_is_one_nanohenry_at_f0(law):
+    _, _, z = ladder(law)
     assert z(F0).imag / (2 * math.pi * F0) == pytest.approx(1e-9, rel=1e-6)
 
 
-def test_dc_resistance_is_two_percent_of_esr():
-    esr0, r_dc, z = ladder("skin")
+@pytest.mark.parametrize("law", ["skin", "flat_l"])
+def test_dc_resistance_is_two_percent_of_esr(law):
+    esr0, r_dc, z = ladder(law)
     assert z(1.0).real == pytest.approx(0.02 * esr0, rel=1e-3)
     assert r_dc == pytest.approx(0.02 * esr0)
 
@@ -74,22 +77,6 @@ def test_flat_q_loses_more_at_harmonics_and_less_below():
 # flat inductance, loss flat above the corner
 FLAT_L_BOUND = 0.03
 FLAT_R_BOUND = 0.02
-
-
-def test_flat_l_q_is_ten_at_f0():
-    _, _, z = ladder("flat_l")
-    assert z(F0).imag / z(F0).real == pytest.approx(10.0, rel=1e-3)
-
-
-def test_flat_l_inductance_is_one_nanohenry_at_f0():
-    _, _, z = ladder("flat_l")
-    assert z(F0).imag / (2 * math.pi * F0) == pytest.approx(1e-9, rel=1e-6)
-
-
-def test_flat_l_dc_resistance_is_two_percent_of_esr():
-    esr0, r_dc, z = ladder("flat_l")
-    assert z(1.0).real == pytest.approx(0.02 * esr0, rel=1e-3)
-    assert r_dc == pytest.approx(0.02 * esr0)
 
 
 @pytest.mark.parametrize("f", [0.1e9, 0.2e9, 0.5e9, 1.0e9, 4.8e9, 7.2e9])
