@@ -5,7 +5,7 @@
 .subckt output_network D RFOUT VDD_PA VSS
 
 * drain feed, parallel resonance with Cds at 2f0
-xld   VDD_PA D      coil l=2.4n                                            $ tuned on the extracted drain, 0.58 pF at tt
+xld   VDD_PA D      coil l=2.4n                                            $ tuned on the extracted drain, 0.57 pF at tt
 * The bypass keeps the feed coil's f0 current out of the damping resistor,
 * which took 1.4 mW at 2.1 GHz behind 40 pF. More than 60 pF takes Rollett K
 * below 1 near 1.8 GHz at slow_cold with a coil of Q 10 at every frequency.
@@ -13,7 +13,7 @@ xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=33 mult=33     
 
 * series resonance at 2f0
 xl2   D      N2     coil l=1.85n
-xc2   N2     VSS    sky130_fd_pr__cap_mim_m3_1 w=17.07 l=17.07             $ 0.59 pF, 1.02 Cds at tt
+xc2   N2     VSS    sky130_fd_pr__cap_mim_m3_1 w=17.07 l=17.07             $ 0.59 pF, 1.03 Cds at tt
 
 * match to 50 ohm, series coil first
 * The series L-C at the output replaces a plain DC block. Its reactance falls

@@ -50,7 +50,7 @@ RFIN    input      50 ohm, DC-blocked, -20 to       carrier input; 0 dBm availab
 RFOUT   output     50 ohm load, DC-blocked          output, 13 dBm or more at the rated drive
 EN      input      static CMOS level, 0 V or VDD    high: amplifier on; low: sleep
 VDD     supply     1.62 to 1.98 V, 22 mA at tt      driver and bias
-                   (12 to 27 mA over the corners)
+                   (14 to 24 mA over the corners)
 VDD_PA  supply     1.9 to 2.3 V, 10.3 mA idle and   power-stage drain through Ld
                    30 mA at the rated drive at tt
                    (26 to 32 mA over the corners)
@@ -58,8 +58,8 @@ VSS     ground                                      common ground and substrate
 ======  =========  ===============================  ===========================================
 
 EN is driven through 100 ohm in every testbench; its switching threshold
-was not characterised. In sleep the supplies draw 0.13 uA at most at the
-four corners, and up to 10.7 uA at the fast, hot crossings (startup
+was not characterised. In sleep the supplies draw 0.008 uA at most at the
+four corners, and up to 0.04 uA at the fast, hot crossings (startup
 testbench of the sign-off run). The input match was designed for the driver's gate
 at the rated drive, and the input return loss was not measured.
 
@@ -77,7 +77,7 @@ coil is lumped with a Q of 10 at 2.4 GHz (section 7).
                                |                                     |
                              24 nH                                   +-------+---------------+
                                |                                     |       |               |
-   RFIN --||--UUU--[driver]----+ DRV --||--+-- G --[power_stage]-- D   Ld    40 pF      2 ohm, 100 pF
+   RFIN --||--UUU--[driver]----+ DRV --||--+-- G --[power_stage]-- D   Ld    60 pF      2 ohm, 100 pF
          9 pF 4 nH  (drawn)         3.6 pF |        (drawn)        |  2.4 nH  to VSS     to VSS
                                            |                       |    |
                                         2.35 nH                    +----+
@@ -107,13 +107,13 @@ output_network  Ld               2.4 nH                      lumped coil, Q 10
 output_network  L2, C2           1.85 nH, 0.59 pF            coil; cap_mim_m3_1 17.07 x 17.07 um
 output_network  match            0.8 nH, 0.34 pF, 1.2 pF,    coils; cap_mim_m3_1 12.95 and 24.34 um
                                  2.38 nH
-output_network  supply bypass    40 pF                       22 x cap_mim_m3_1 30 x 30 um
+output_network  supply bypass    60 pF                       33 x cap_mim_m3_1 30 x 30 um
 output_network  lead damper      2 ohm and 100 pF            res_generic_nd; 55 x cap_mim_m3_1
 bias            VG decoupling    2.5 pF                      cap_mim_m3_1
 ==============  ===============  ==========================  ==========================================
 
 Every testbench feeds VDD_PA through a 1 nH, 0.1 ohm package lead, and the
-damper holds the lead's ringing against the 40 pF bypass. VDD is fed
+damper holds the lead's ringing against the 60 pF bypass. VDD is fed
 without a lead; a lead on VDD was not simulated. The driver's supply node
 VDRV has 10.8 pF to VSS inside the drawn driver. The transceiver must give
 RFIN a 50 ohm source and RFOUT a 50 ohm load; other loads were not run.
@@ -154,12 +154,10 @@ The carrier figures of the same run at tt across the band, and at
 
 .. include:: tables/carrier.rst
 
-In the ten mismatch samples of the carrier at tt and 2.4 GHz the power
-stage idles at 9.65 to 11.03 mA (10.27 mA without mismatch), the output
-lies between 15.08 and 15.28 dBm and PAE between 31.2% and 31.8%.
+In the ten mismatch samples of the carrier at tt and 2.4 GHz the output
+lies between 15.20 and 15.38 dBm and PAE between 31.7% and 32.2%.
 
-The rows still missed are pae_band, driver_vds, driver_vds_overdrive,
-load_z2 and load_z3. Their best figures and recorded attempts are in
+The rows still missed are pae_band, load_z2 and load_z3. Their best figures and recorded attempts are in
 section 12, and they stand in ``signoff/pending``, which CI prints. The
 following is not checked by any row: the input return loss, the EN
 threshold, a lead or ripple on VDD, loads other than 50 ohm, memory effects
@@ -182,7 +180,7 @@ section 11) on the commit named in its title.
 .. image:: drive.png
 
 The gain falls steadily from the smallest drive, so the output 1 dB
-compression point (dotted, 9.28 dBm) lies about 6 dB below the saturated
+compression point (dotted, 9.37 dBm) lies about 6 dB below the saturated
 output at tt.
 
 6.2 Output and PAE against frequency
@@ -203,7 +201,7 @@ testbench (extracted core) on the commit named in the table.
 The figure shows the drain voltage and the intrinsic drain current
 (rebuilt from its f0, 2f0 and 3f0 content, Cds de-embedded) over two
 periods at 2.1, 2.4 and 2.7 GHz, tt, at the rated drive. Gamma moves from
-+0.10 at 2.1 GHz through -0.05 at 2.4 GHz to -0.15 at 2.7 GHz (network
++0.10 at 2.1 GHz through -0.04 at 2.4 GHz to -0.15 at 2.7 GHz (network
 table of section 8), so these are the ends and the centre of its range at
 tt. The figure and the table below are made by ``make waveforms`` from
 three carrier runs, extracted.
@@ -219,7 +217,7 @@ The second and third harmonics at RFOUT at the rated drive, from the
 carrier testbench of the sign-off run (section 5), are listed in the first
 carrier table of section 5 for 2.1 to 2.7 GHz at tt, and in the table of
 section 6.2 for 2.0 to 2.8 GHz at tt and slow_hot. The second harmonic lies
-between -32.0 and -19.9 dBc and the third between -24.6 and -21.2 dBc
+between -32.1 and -20.0 dBc and the third between -24.7 and -21.0 dBc
 from 2.1 to 2.7 GHz at tt. The
 output network has no harmonic filter beyond the L2-C2 trap and the match;
 a transceiver that needs lower harmonics must add its own filter.
@@ -236,15 +234,16 @@ Block           Main devices
 input_match     9 pF DC block and 4 nH series coil to the driver's gate
 driver          nfet_01v8 500 um (5 x 20 x 5/0.15 um), self-biased through a
                 DC-coupled 474 ohm feedback resistor; supply from a 1:126
-                pfet_01v8 mirror (630 um) of a 200 uA reference, 22 mA idle
-                at tt (12 to 27 mA over the corners); 10.8 pF supply bypass
+                pfet_01v8 mirror (1890 um, 7 x 18 x 15/0.5 um) of a 180 uA
+                reference through nfet_01v8 5/0.5 um, 21.8 mA at tt (13.7
+                to 23.2 mA over the corners); 10.8 pF supply bypass
 interstage      24 nH drain feed; series 3.6 pF (DC block); 2.35 nH shunt
                 gate coil to a 19.8 pF AC ground
 power_stage     nfet_g5v0d10v5 800 um (4 x 20 x 10/0.5 um), 10.3 mA idle at
                 tt; two-finger replica (1:40) at the array's centre; Rg
                 201 ohm; gate stopper of 15 res_high_po_5p73 units (6.6 ohm)
                 plus 2.1 ohm of drawn gate
-output_network  Ld 2.4 nH with a 40 pF supply bypass; L2 1.85 nH and C2
+output_network  Ld 2.4 nH with a 60 pF supply bypass; L2 1.85 nH and C2
                 0.59 pF to VSS; match 0.8 nH, 0.34 pF, 1.2 pF and 2.38 nH;
                 2 ohm (n+ diffusion) and 100 pF damping of the supply lead
 bias            beta-multiplier core, 22 uA a branch; mirror outputs to the
@@ -271,16 +270,16 @@ that the generator draws for its fingers, and mult equals m.
 
 Ld with Cds forms the parallel resonance near 2f0 (Ld = 1/(4 w0^2 Cds)
 as a start), and L2 with C2 is series-resonant at 2f0. Ld is tuned on the
-drain capacitance of the drawn power stage, 0.579 pF at tt (0.536 to
-0.654 pF over the corners, power stage testbench, extracted), against
+drain capacitance of the drawn power stage, 0.571 pF at tt (0.530 to
+0.645 pF over the corners, power stage testbench, extracted), against
 0.43 pF on the schematic. It is 2.4 nH, set by sweeps of the network
 testbench on the drawn cell rather than by the formula, which gives 1.9 nH
-for Cds alone. L2 = 1.85 nH and C2 = 0.59 pF (m = C2/Cds = 1.02 at tt) are
+for Cds alone. L2 = 1.85 nH and C2 = 0.59 pF (m = C2/Cds = 1.03 at tt) are
 kept, because a C2 scaled with Cds (0.70 pF with 1.57 nH) widened gamma to
 0.28 at slow_cold, 2.7 GHz. The match is a series 0.8 nH coil from the drain, a
 shunt 0.34 pF capacitor, and a series 1.2 pF and 2.38 nH section to RFOUT.
 The series L-C section falls in reactance with frequency and cancels most
-of the tank's susceptance slope, so abs(gamma) stays within 0.223 over the
+of the tank's susceptance slope, so abs(gamma) stays within 0.218 over the
 band at every corner (network testbench, run of section 5, extracted).
 
 The network testbench gives the loads seen by the intrinsic drain current,
@@ -299,7 +298,7 @@ eq. 2); an inductive load gives a positive gamma.
 A beta-multiplier core in weak inversion (K = 4) sets about 22 uA a branch.
 One mirror output feeds the two-finger g5v0d10v5 replica at the centre of
 the power device's array (VG, 2.5 pF decoupling), another the driver's
-reference pair (VBD, 200 uA at tt), whose copy sets the driver's pfet
+reference pair (VBD, 180 uA at tt), whose copy sets the driver's pfet
 supply mirror. With EN low every mirror node and VG are clamped to their
 rails, so the driver and the power stage carry no current. After EN rises a weak pull-up turns on a kick
 device on the mirror gate, which is released only when the core conducts
@@ -317,7 +316,7 @@ and on_ns is then the run length (1100 ns), when the voltage across the
 core's source resistor ends below 10 mV (60 to 86 mV in a running core,
 leakage only in one left in its zero state) or the power-stage current ends
 below 1 mA. The current has no upper bound, so the hot fast crossings,
-which idle at 13 to 15 mA, read their real start-up (99 to 106 ns, row
+which idle at 13 to 15 mA, read their real start-up (94 to 106 ns, row
 startup_hot_fast). The planted fault that disconnects the kick device reads
 1100 ns at every corner from a measured core voltage of 0.02 mV. The idle
 output stays at the simulator's floor, so no oscillation starts at
@@ -400,12 +399,12 @@ imaginary parts of c_k (ln G in nepers and radians) with a_max = 0.4465 V.
 
 The planted fault that types the power device's fingers at a quarter, in
 the schematic and the layout script alike, leaves the small-signal gain
-6.1 to 7.8 dB lower and the output 1 dB compression point between -1.4
-and +0.6 dBm. Its EVM in the same CI run is -17.2 dB at tt, -14.9 dB at
-slow_hot, -12.4 dB at slow_cold and -24.6 dB at fast_cold, so the row evm
-fails at every corner by a measured figure. At slow_hot and slow_cold the
-signal then needs peaks of +3.0 and +9.2 dBm, where the model holds its
-top step beyond the sweep.
+6.2 to 7.9 dB lower and the output 1 dB compression point between -1.0
+and +0.4 dBm. Its EVM in the same sign-off run is -16.5 dB at tt, -13.5 dB
+at slow_hot, -12.6 dB at slow_cold and -20.4 dB at fast_cold, so the row
+evm fails at every corner by a measured figure. At slow_hot and slow_cold
+the signal then needs peaks of +5.1 and +6.5 dBm, where the model holds
+its top step beyond the sweep.
 
 12. Open rows
 =============
@@ -423,25 +422,21 @@ otherwise.
      - Best figure
      - Reason and attempts
    * - pae_band
-     - 28.5% at 2.1 GHz, 28.2% at 2.7 GHz (tt)
-     - The driver takes 40 mW at the rated drive, because its drain sits
-       near 0.9 V and the rest of VDD is dropped in its supply, and the
-       slow corners need its full current (section 12.1). Before drawing,
-       the kept design gave 29.8% and 32.3% on the schematic. The drawn
-       cells, and the larger driver reference that slow_cold needed after
-       them, took 1.3 and 4.1 points, mostly through 54 fF of drawn
-       gate-drain coupling in the power stage and 117 fF of driver drain
-       wiring.
-   * - driver_vds, driver_vds_overdrive
-     - 2.21 V, and 2.25 V at +3 dBm (fast_cold, 2.4 GHz)
-     - The driver's drain level no longer follows VDD, but its current does
-       follow the corner: the slow_cold output needs a 200 uA reference
-       (12 mA in the driver there), which puts 27 mA in the driver at
-       fast_cold. At the crossings the peak reaches 2.36 V (ff, 85 C, 1.98
-       and 2.3 V). Every attempt of section 12.1 that held fast_cold below
-       2.2 V left slow_hot or slow_cold short of its output.
+     - 29.0% at 2.1 GHz, 28.8% at 2.7 GHz (tt)
+     - The driver takes about 40 mW at the rated drive, because its drain
+       sits near 0.9 V and the rest of VDD is dropped in its supply
+       mirror, and its class-A current is set by the slow corners' output.
+       Its RF output burns almost whole in the gate network, which holds
+       the power device stable. Every lever that lowers a loss at f0
+       lowers the damping below the band with it, and with the coil of Q
+       10 at every frequency (section 12.2) the design holds Rollett K at
+       1.04 and the gate conductance at 0.25 mS, so no lever is left
+       (section 12.3). A class-AB driver from an ideal held supply, as a
+       bound, stays below 30% at 2.7 GHz. The row is out of reach for the
+       plain resistive-feedback driver at the stability the coil bracket
+       asks for.
    * - load_z2, load_z3
-     - abs(Z2) 22.8 ohm, abs(Z3) 32.1 ohm (fast_cold, 2.1 GHz)
+     - abs(Z2) 22.9 ohm, abs(Z3) 31.7 ohm (fast_cold, 2.1 GHz)
      - The 2f0 low region of the 2.7 GHz carrier (5.4 GHz) and the 3f0 high
        region of the 2.1 GHz carrier (6.3 GHz) lie 17% apart, and the MIM
        corners move every MIM resonance by about 6% while the coils do not.
@@ -452,15 +447,18 @@ otherwise.
        circuit, gave at best z2 of 20 ohm with z3 at 34 ohm, or z3 of
        60 ohm with z2 at 23 to 26 ohm, over a trap in the L2-C2 branch, in
        series with Ld, after the series coil, and a second series
-       resonator. The carrier shows that within this reach the harmonic
-       loads hardly move PAE or the drain peak. Closing both needs
-       resonances that depend less on the MIMs, or coils of higher Q.
+       resonator. None of the three coil laws of section 12.2 meets either
+       row at fast_cold, 2.1 GHz. The carrier shows that within this reach
+       the harmonic loads hardly move PAE or the drain peak. Closing both
+       needs resonances that depend less on the MIMs, or coils of higher
+       Q. Both rows carry these records as out_of_reach in
+       signoff/ccf_pa.toml.
 
 Two budgets of the plan are exceeded by the present design, each to buy
 output at the slow corners. The power stage idles at 10.3 mA at tt (6.8 to
 11.4 mA over the corners) where the plan gave 3 to 6 mA, and the driver and
 bias draw 22 mA at tt (40 mW at the rated drive) where the plan gave 20 mW.
-The total stays within 110 mW at tt (102.0 mW at 2.25 GHz).
+The total stays within 110 mW at tt (102.8 mW at 2.25 GHz).
 
 12.1 Driver and gate network
 ----------------------------
@@ -562,21 +560,206 @@ at tt (2.05 to 2.12 V, extracted) nor the DC power of the first circuit
 12.2 Coil law bracket
 ---------------------
 
-The network, carrier and stability testbenches were run at every corner
-once with the skin-effect coil of the design and once with a coil whose Q
-is held at 10 at every frequency (Q 9.1 to 10.2 from 0.5 to 7.2 GHz), which
-loses more at 2f0 and 3f0 and less below f0. The range of each row's
-figure over the corners and frequencies is listed below (``make bracket``,
-extracted core, outside CI).
+The specification fixes the coils' Q at 2.4 GHz only. Three laws bracket
+it. The design's coil has a series resistance rising as the square root
+of frequency (skin effect), and with it the internal inductance that a
+causal impedance links to that loss. The second holds Q at 10 at every
+frequency, so it loses less below f0 and more at 2f0 and 3f0. The third
+has a flat inductance, with its loss rising from the 2% DC share to the
+full ESR below 1 MHz and flat above, so its Q rises in proportion to
+frequency. The network, carrier, stability and coil testbenches were run
+at every corner with each law (``make bracket``, extracted core, outside
+CI, on the commit named in section 16). The range of each row's figure,
+each law's inductance against its 2.4 GHz value from an AC run of its
+generated model, and the stability of each law are listed below.
 
 .. include:: coil_bracket.rst
 
-The worse figure of each row comes from the flat-Q coil wherever the two
-differ in a row's direction: Rollett K falls from 1.21 to 1.06 and the gate
-conductance from 0.40 to 0.003 mS (fast_cold), abs(Z3) from 32.1 to
-27.4 ohm, PAE in the band from 28.2% to 27.3% and psat from 13.51 to
-13.47 dBm. Every locked row still holds with that coil except those already
-open, but the gate conductance has no margin left at fast_cold.
+Rollett K, abs(Delta) and the gate conductance hold with every law at
+every corner. The flat-Q coil gives the least K (1.04 at slow_cold) and
+the least gate conductance (0.25 mS at fast_cold), because it loses less
+than the skin-effect coil below the band, where they are set. The worse
+figure of every other row comes from one of the two other laws: PAE in the
+band falls to 27.9% with the flat-Q coil and 27.5% with the flat-L coil,
+psat to 13.77 dBm and abs(Z3) to 27.2 ohm, and abs(Z2) is missed with
+every law. The flat-L coil's carrier figures read low by about 0.14 dB and
+0.8 points of PAE, because its sub-megahertz section has not settled in
+the carrier's run (design failures, entry 36). Every locked row still holds
+with each law except those already open.
+
+12.3 Attempts on the extracted core
+-----------------------------------
+
+The attempts at pae_band on the drawn core are listed below. Each was run
+by ``scripts/variant_runs.py`` as a patch on a copy of the tree (the
+patches of the full runs are kept in ``doc/attempts``): the
+carrier at 2.1, 2.4 and 2.7 GHz (tt), at 2.4 GHz (slow_hot, slow_cold) and
+across the band at fast_cold at 0 and +3 dBm, and the stability testbench
+at every corner with each coil law of section 12.2. The first four rows
+start from commit 452ef8c with its old power stage, and the kept design is
+commit 6d5e7c8; the driver of the
+class-AB row is simulated from its schematic, because its cell is not
+redrawn. The driver column is the highest peak Vds at fast_cold, and K
+and G are the least Rollett K and gate conductance over every corner and
+coil law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 8 8 9 8 13
+
+   * - Variant
+     - PAE 2.1 GHz (%)
+     - PAE 2.7 GHz (%)
+     - slow_hot (dBm)
+     - slow_cold (dBm)
+     - driver (V)
+     - K
+     - G (mS)
+     - Result
+   * - commit 452ef8c
+     - 28.5
+     - 28.2
+     - 13.87
+     - 13.51
+     - 2.25
+     - 1.06
+     - 0.003
+     - pae_band open
+   * - feedback resistor 474 to 700 ohm
+     - 29.1
+     - 29.4
+     - 14.05
+     - 13.78
+     - 2.33
+     - 0.56
+     - 0.003
+     - K below 1 near 1.9 GHz
+   * - class AB from a held VDRV of 1.05 V (behavioural error amplifier
+       on the kit's pass pfet), gate bias from a half-current replica, Rf
+       AC-coupled, gate coil 2.6 nH
+     - 29.9
+     - 29.5
+     - 13.72
+     - 14.79
+     - 2.34
+     - not valid
+     - 0.003
+     - bound, short of 30% at 2.7 GHz
+   * - power stage idle 10.3 to 7.3 mA
+     - 28.0
+     - 27.3
+     - 13.63
+     - 13.24
+     - 2.24
+     - 1.17
+     - 0.61
+     - PAE falls
+   * - kept: gate clear of the drain, driver mirrors at 0.5 um with a
+       180 uA reference, 60 pF supply bypass
+     - 29.0
+     - 28.8
+     - 13.90
+     - 14.16
+     - 2.12
+     - 1.04
+     - 0.25
+     - kept, pae_band open
+
+The class-AB bound's stability figures are those of its behavioural
+amplifier (design failures, entry 35), so only its PAE and output stand.
+The single changes below were run at tt at the band edges, and some also by
+the stability testbench at slow_cold and fast_cold with the skin-effect and
+flat-Q coils, on the redrawn power stage unless named otherwise.
+
+=============================================  =============  ====================================
+Change                                         PAE 2.1 / 2.7  Stability, flat-Q coil
+=============================================  =============  ====================================
+Rg 201 to 220 ohm                              +0.26 / +0.25  gate conductance -0.24 mS
+Rg 201 to 240 ohm                              +0.49 / +0.46  gate conductance -0.68 mS
+stopper 15 to 17 units                         +0.33 / +0.23  gate conductance 0.008 mS, K 1.01
+supply bypass 40 to 80 pF                      +0.73 / +0.37  K 1.00 at slow_cold
+supply bypass 40 to 120 pF                     +0.99 / +0.48  K 0.96 at slow_cold
+supply bypass 40 to 160 pF                     +1.10 / +0.53  not run
+driver feed coil 24 to 16 nH (120 pF bypass)   -0.15 / +0.32  K 0.95 at slow_cold
+driver feed coil 24 to 12 nH (120 pF bypass)   -0.32 / +0.61  not run
+1 kohm across the feed coil (120 pF bypass)    not run        K 1.01 at slow_cold
+feedback resistor to 1.05 kohm, old cells      +0.77 / +1.56  K 0.51 at slow_cold (skin effect)
+feedback resistor to 1.5 kohm, old cells       +0.96 / +1.91  not run
+idle 8.1 mA, Rg 220 ohm, 120 pF, new driver   +0.97 / +0.24  K 0.98, gate conductance 0.11 mS
+=============================================  =============  ====================================
+
+Every change that lowers the loss at f0 lowers the damping of the same
+parts below the band, where the loop through the power device's
+gate-drain capacitance and the driver's drain resonance sets Rollett K
+(1.7 to 1.9 GHz, slow_cold) and the gate conductance (1.5 GHz,
+fast_cold). With the coil of Q 10 at every frequency, which loses less
+there than the skin-effect coil, the design holds K at 1.04 and the gate
+conductance at 0.25 mS, so no lever is left. The class-AB bound, which
+removes the driver's class-A current at the same stability, stays below
+30% at 2.7 GHz on the driver's schematic and loses about a point more on
+its drawn cell. The current-reuse stage below is not the driver that the
+specification names and was run for the record only (not kept): its pfet
+supply device is driven from the input as well, with 80 mirror units and
+no feed coil or VDRV bypass, and a 2.1 nH gate coil.
+
+=============================  ========  ========  =========  =========  ==========  ====
+Variant                        PAE 2.1   PAE 2.7   slow_hot   slow_cold  driver (V)  K
+=============================  ========  ========  =========  =========  ==========  ====
+current-reuse stage (record)   32.1      29.6      12.57 dBm  13.95 dBm  1.84        1.30
+=============================  ========  ========  =========  =========  ==========  ====
+
+It misses psat at slow_hot by 0.43 dB, because the drain can no longer
+swing above the 1.62 V rail, and still misses 30% at 2.7 GHz.
+
+12.4 Where the power goes
+-------------------------
+
+The power lost in each part at tt and the rated drive is listed below
+(``make losses``, on the commit named in section 16). The schematic run
+(Sch) splits the drawn cells into their parts; the extracted run (Ext)
+gives the parts outside the drawn cells and the drawn cells' totals from
+their ports, because the extracted devices are renumbered. The two runs
+differ by the extracted wiring capacitance, which moves the driver's drain
+level and the gate swing.
+
+.. include:: losses.rst
+
+The driver's supply mirror drops 18 to 21 mW and the driver device takes
+6 to 9 mW, and the gate bias resistor, the stopper and the gate coil take
+9 to 11 mW of the driver's output (schematic run). The tree of that run
+differed from its commit in documents only. In the output network the drain
+feed Ld loses most, because it carries the tank's f0 current.
+
+12.5 Driver current over corners and crossings
+----------------------------------------------
+
+The driver's DC current at the rated drive (carrier testbench,
+idd_driver_dc_ma, extracted) is listed below for the four corners (run of
+section 5) and the crossings (section 14).
+
+=====================  =======  =======  =====  ==========  ============  ===========
+Corner or crossing     Process  VDD (V)  T (C)  Res, cap    Current (mA)  Peak Vds (V)
+=====================  =======  =======  =====  ==========  ============  ===========
+slow_cold              ss       1.62     -40    high        13.7          1.66
+ff_cold_passives_high  ff       1.98     -40    high        16.2          1.72
+ss_cold_high_supply    ss       1.98     -40    high        16.7          1.90
+slow_hot               ss       1.62     85     high        18.8          2.05
+tt                     tt       1.80     27     typical     21.8          2.16
+ss_hot_passives_low    ss       1.62     85     low         22.9          2.19
+fast_cold              ff       1.98     -40    low         23.2          2.11
+ff_hot_low_supply      ff       1.62     85     low         24.1          2.12
+ff_hot_high_supply     ff       1.98     85     low         32.1          2.31
+=====================  =======  =======  =====  ==========  ============  ===========
+
+The current is taken at 2.4 GHz and 0 dBm; the peak Vds of the four
+corners is the highest over 2.1 to 2.7 GHz and, at fast_cold, +3 dBm.
+
+The mirrors at 0.5 um narrowed the spread from 12.2 to 25.2 mA (slow_cold
+to fast_cold, minimum-length mirrors, commit 452ef8c) to 13.7 to 23.2 mA.
+What is left is the bias core's PTAT current and the resistor corners,
+which the locked corners tie to the process corners. slow_hot needs its
+share for its output, so the reference was trimmed from 200 to 180 uA
+only to keep tt at its former current.
 
 13. Drawn core
 ==============
@@ -594,13 +777,20 @@ from that extraction. The picture below is made by ``make layout-plot``.
 
 The power stage's 80 fingers form four groups of 20, two on each side of
 the two-finger replica, which has a dummy on each side; the array ends in
-a dummy that shares a group's end strip. The drain bus (met3 under met4)
-runs over the upper half of the fingers and the source bus over the lower
-half, each 9.7 um wide. Every gate finger is contacted at both ends and
-strapped on met1 and met2. One p-tap ring is the only ground. The driver's
-five groups of 20 nfet fingers hold its reference pair between them with
-dummies, and the seven groups of 18 pfet fingers of its supply mirror hold
-the mirror's diode between them with dummies, in an n-well tied to VDD.
+a dummy that shares a group's end strip. The source bus (met3 under met4,
+9.7 um wide) runs over the lower half of the fingers. The drain bus is two
+bands on met3 and met4, one over the upper half of the fingers that ends
+2 um short of the top gate contacts, and one 7.5 um wide beyond the top
+gate strap, joined only at the array's ends and over the replica, so that
+no drain metal lies over the gate straps or spines. That took the
+gate-drain coupling of the drawn cell from 54 to 42 fF, 28.5 fF of which
+is the drain strips against the finger poly. Every gate finger is
+contacted at both ends and strapped on met1 and met2 just outside the
+contact rows. One p-tap ring is the only ground. The driver's five groups
+of 20 nfet fingers hold its reference pair (5/0.5 um) between them with
+dummies of the same size, and the seven groups of 18 pfet fingers
+(15/0.5 um) of its supply mirror hold the mirror's diode between them with
+dummies, in an n-well tied to VDD.
 
 The cells and the figures of their own rows are listed below (signoff run
 of each configuration, section 16).
@@ -608,8 +798,8 @@ of each configuration, section 16).
 ============  ===========  =======  ============  ============================
 Cell          Size (um)    Wiring   Row           tt / slow_hot / fast_cold
 ============  ===========  =======  ============  ============================
-power_stage   93 x 29      358 fF   Cds (pF)      0.579 / 0.536 / 0.654
-driver        122 x 89     1133 fF  gain (dB)     11.28 / 12.18 / 9.98
+power_stage   93 x 35      352 fF   Cds (pF)      0.571 / 0.530 / 0.645
+driver        128 x 98     1690 fF  gain (dB)     11.29 / 12.14 / 9.99
 ============  ===========  =======  ============  ============================
 
 Extraction here is capacitance only, so no extracted row sees the
@@ -624,8 +814,8 @@ power stage drain bus, met3 + met4      0.095      centre label to the array's e
 power stage source bus, met3 + met4     0.095      centre label to the array's end
 power stage gate, 80 fingers            1.11       poly and straps, fed at both ends
 power stage gate with poly contacts     2.12       taken out of the stopper
-driver drain (DRV), met2 + met3 + met4  0.34       one end strip to the centre label
-driver supply (VDRV)                    0.38       one end strip to the centre label
+driver drain (DRV), met2 + met3 + met4  0.35       farthest strip to the port
+driver supply (VDRV)                    0.16       farthest strip to the port
 ======================================  =========  =======================================
 
 The driver's two figures are for one end strip carrying the whole current;
@@ -643,11 +833,12 @@ Its record is below.
 Each block's shortest testbench was run once at the crossings that the
 specification's ranges allow, with the extracted core (``make crossings``,
 signoff/crossings/crossings.toml, outside CI). Every block works at every
-crossing. The output is at least 13.89 dBm at the hot corners with the low
-supplies, the start-up takes at most 111 ns, Rollett K is at least 1.20
-and the gate conductance at least 1.04 mS. The driver's peak Vds reaches
-2.36 V at ff, 85 C, 1.98 and 2.3 V and 2.31 V at ss, 85 C with the passives
-low, above the 2.2 V row; that case is listed in ``signoff/pending``. The
+crossing. The output is at least 13.95 dBm at the hot corners with the low
+supplies, the start-up takes at most 114 ns, Rollett K is at least 1.17
+and the gate conductance at least 1.19 mS. The driver's peak Vds reaches
+2.31 V at ff, 85 C, 1.98 and 2.3 V, above the 2.2 V row, where the bias
+core's PTAT current puts 32 mA in the driver; that case is listed in
+``signoff/pending``. At ss, 85 C with the passives low it is 2.19 V. The
 ff, 85 C cases are kept as the row startup_hot_fast.
 
 .. include:: crossings.rst
@@ -666,7 +857,7 @@ and why.
   about 30 GHz to 2.4 GHz, a factor of 12.5, so the product of each
   resonator's L and C grows about 156 times. The drain capacitance does
   not scale with it: the thick-oxide device of the needed width has
-  0.54 to 0.65 pF of extracted Cds, so Ld comes to 2.4 nH (1.9 nH from
+  0.53 to 0.65 pF of extracted Cds, so Ld comes to 2.4 nH (1.9 nH from
   Ld = 1/(4 w0^2 Cds) alone, the rest set by network sweeps), and
   L2 = 1.85 nH with C2 = 0.59 pF (m = C2/Cds = 1.02 at tt) forms the 2f0
   series resonance. Ld is tuned on the extracted Cds of the drawn power
@@ -690,7 +881,7 @@ and why.
   limit of about 1.35 VDD. Here the limit is the 5.0 V peak drain-source
   voltage at fast_cold, the corner of highest supply (2.3 V). A CCF
   waveform's peak grows with abs(gamma), so abs(gamma) is held to 0.25 at
-  every corner and 0.2 at tt. The peak reaches 4.66 V at fast_cold (section 5).
+  every corner and 0.2 at tt. The peak reaches 4.55 V at fast_cold (section 5).
 * The neutralization transformer is left out. The coils are lumped,
   uncoupled parts, and at 2.4 GHz the device's Cgd can be held by a 201 ohm gate bias resistor, which damps the device's own negative
   input conductance near 1.3 to 1.5 GHz, and a series gate stopper of
@@ -730,19 +921,19 @@ model            a command (benches/model.py): AC gain and a stepped-amplitude
                  the model fitted to them, its OP1dB and EVM
 ===============  ==============================================================
 
-The figures of sections 5 and 7 to 11, and the open rows' best figures
-in section 12, come from the sign-off run ``signoff run
-signoff/ccf_pa.toml`` on commit 1c7aaef of 2026-12-21 (SIGNOFF OPEN, both
-planted faults caught), and those of section 13 from ``signoff run
-signoff/power_stage.toml`` and ``signoff run signoff/driver.toml`` on the
-same commit (SIGNOFF PASS each). They ran in CI's own script, ``.ci/run``,
-on a clean clone with an empty HOME; with the installs, the tests, the
-layout and the planted faults it took 12 min 9 s of wall time (80 min of
-CPU) on 8 cores. The typical curves of section 6 were made by their make
-targets in the same clone, on the same commit. The records of sections
-12.2, 13 (buses' resistance) and 14 were made outside CI by their make
-targets on earlier commits (0081946 and 9a95897) whose circuits, layout
-and testbenches differ from commit 1c7aaef in comments only.
+The figures of sections 5 and 7 to 11, the open rows' best figures in
+section 12 and the driver currents of section 12.5 come from the sign-off
+run ``signoff run signoff/ccf_pa.toml`` on commit 6d5e7c8 of 2026-12-21,
+and those of section 13 from ``signoff run signoff/power_stage.toml`` and
+``signoff run signoff/driver.toml`` on the same commit (SIGNOFF PASS each).
+That run of the amplifier's configuration ended SIGNOFF FAIL only because
+two rows of the pending list (driver_vds and driver_vds_overdrive) had
+nothing left failing under them; they were removed, and every planted
+fault was caught. CI_SENTENCE The loss table (section 12.4), the coil law
+bracket (section 12.2), the crossings (section 14), the buses' resistance
+run (section 13) and the typical curves (section 6) were made by their
+make targets on commit 6d5e7c8, whose circuits and layout are those of
+the final commit. The attempts of section 12.3 name their own commits.
 
 The CPU time of one run of each step at tt, measured by ``make cpu`` on
 this build machine, is listed below (a benchmark, not a timed test). The
@@ -761,8 +952,8 @@ planted start-up fault and the planted quarter-finger fault of the power
 device, DRC, LVS and extraction of both drawn cells with the planted layout
 fault, and the pytest tests of the measurement code and the model. Outside
 CI, recorded with their make targets: the crossings (section 14), the coil
-law bracket (section 12.2), the carrier with the buses' resistance
-(section 13), the typical curves (section 6) and the CPU table (section
-16). What was not run is listed at the end of section 5. The design
+law bracket (section 12.2), the loss table (section 12.4), the attempt
+runs (section 12.3), the carrier with the buses' resistance (section 13),
+the typical curves (section 6) and the CPU table (section 16). What was not run is listed at the end of section 5. The design
 failures met on the way, with their causes and fixes, are in the document
-ccf_pa design failures, entries 1 to 32.
+ccf_pa design failures, entries 1 to 36.

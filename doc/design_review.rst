@@ -4,8 +4,12 @@ ccf_pa design review findings
 
 The plan was reviewed before any circuit existed, by hand calculation
 from the requirements and the plan alone. A second reading of the plan
-added two cases (R1 and R2), and a review of the first circuit added R3 to
-R13. Each finding is kept below with its failing case, its severity, the
+added two cases (R1 and R2), a review of the first circuit added R3 to
+R13, and a review of the drawn core added R14 to R21. R14, R15, R18 and
+R21 are entered below. R16, R17, R19 and R20 (the enable and disable edges
+with the carrier applied, the drawn gate's and buses' resistance measured
+from the layout, and the time of CI) are not built yet and are not listed
+here. Each finding is kept below with its failing case, its severity, the
 fix taken and the test or run that covers it. Results are from the
 sign-off run named in the datasheet, section 16, with the power stage and
 driver simulated from their extracted layout and every other block from
@@ -34,7 +38,7 @@ The findings and their state are listed below.
        swing up to the gate; driver in class AB.
      - carrier rows driver_vds, driver_vgd (every corner, 2.1/2.4/2.7 GHz),
        gain and psat at slow_hot, pdc at tt.
-     - Partly met. driver_vgd met (worst 1.67 V, 1.98 V at +3 dBm); driver_vds open at 2.21 V (fast_cold, 2.4 GHz); psat and gain at slow_hot 13.87; pdc 102.0 mW.
+     - Met: driver_vgd worst 1.65 V (1.91 V at +3 dBm); driver_vds 2.16 V at tt and 2.11 V at fast_cold, +3 dBm; psat and gain at slow_hot 13.90; pdc 102.8 mW.
    * - 2
      - Tank slope pushes gamma past the stress limit at the band edges
        (gamma about +0.34 and -0.32 behind a dispersion-free match).
@@ -44,7 +48,7 @@ The findings and their state are listed below.
        at every corner.
      - network rows load_gamma_tt and load_gamma (MIM corners ride on the
        process corners); carrier vds_peak at 2.1 and 2.7 GHz.
-     - Met: abs(gamma) at most 0.152 at tt and 0.223 at every corner; vds_peak 4.66 V.
+     - Met: abs(gamma) at most 0.147 at tt and 0.218 at every corner; vds_peak 4.55 V.
    * - 3
      - A shunt capacitor at the drain shorts 3f0, so no third-harmonic
        voltage forms.
@@ -52,7 +56,7 @@ The findings and their state are listed below.
      - First match element from the drain is a series coil; the network
        is designed as the real shunt network.
      - network row load_z3; carrier prints vd3_v beside vd1_v.
-     - Open: abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 12).
+     - Open: abs(Z3) down to 31.7 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 12).
    * - 4
      - DC budget and slow-corner margin do not add up; buses sized for
        100 mA.
@@ -60,7 +64,7 @@ The findings and their state are listed below.
      - Budget recomputed; buses for 150 mA peak and 50 mA DC.
      - carrier rows pdc (tt, band), psat and gain (every corner),
        pa_current_peak and pa_current_dc.
-     - Met: pdc 102.0 mW at tt; psat and gain 13.51 at slow_cold and 13.87 at slow_hot; peak 95.1 mA and DC 32.0 mA.
+     - Met: pdc 102.8 mW at tt; psat and gain 14.16 at slow_cold and 13.90 at slow_hot; peak 93.2 mA and DC 31.9 mA.
    * - 5
      - The start-up figure cannot see a bias that never starts.
      - high
@@ -69,7 +73,7 @@ The findings and their state are listed below.
        of 1 and 100 us.
      - planted fault startup_open; rows startup, startup_mismatch,
        powerup_fast, powerup_slow; unit tests on synthetic traces.
-     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 144 ns; power-up at most 0.02 ns; unit tests pass.
+     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 143 ns; power-up at most 0.23 ns; unit tests pass.
    * - 6
      - Rollett K cannot prove the gate loop stable: the gate admittance
        has a negative real part.
@@ -78,7 +82,7 @@ The findings and their state are listed below.
        printed to show no oscillation.
      - stability rows k_factor, delta, gate_conductance; startup row
        idle_output.
-     - Met: K at least 1.21, abs(Delta) at most 0.86, gate conductance at least 0.40 mS, idle output at the floor.
+     - Met: K at least 1.20, abs(Delta) at most 0.87, gate conductance at least 0.62 mS, idle output at the floor.
    * - 7
      - Gamma measured at the terminal plane reads +0.37 where the design
        has 0; a probe on a device name fails on an extracted netlist.
@@ -105,9 +109,9 @@ The findings and their state are listed below.
      - model testbench at every corner (rows model_op1db, evm and
        evm_drive); fitter test on a synthetic class-AB curve with 1.5 dB
        of expansion; the quarter-finger fault.
-     - Met: OP1dB of the model within 0.048 dB of the transistors and
-       EVM between -33.9 and -32.1 dB at the four corners; the fitter test recovers OP1dB
-       within 0.1 dB; the fault reads -24.6 to -12.4 dB, failing evm by a
+     - Met: OP1dB of the model within 0.078 dB of the transistors and
+       EVM between -33.8 and -32.2 dB at the four corners; the fitter test recovers OP1dB
+       within 0.1 dB; the fault reads -20.4 to -12.6 dB, failing evm by a
        measured figure at every corner. The plan's expanding law itself
        misplaced OP1dB by 1.05 dB on this amplifier, whose gain falls from
        the smallest drive, so the model is a polynomial in the envelope
@@ -120,7 +124,7 @@ The findings and their state are listed below.
      - Rows on the 2f0 and 3f0 loads across the band.
      - network rows load_z2 (at most 14 ohm) and load_z3 (at least
        60 ohm) at 2.1/2.4/2.7 GHz, every corner.
-     - Open: abs(Z2) up to 22.8 ohm and abs(Z3) down to 32.1 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 12.
+     - Open: abs(Z2) up to 22.9 ohm and abs(Z3) down to 31.7 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 12; both rows carry their attempts as out_of_reach.
    * - R2
      - RFIN is rated to +3 dBm, but stress was checked at the rated drive
        only.
@@ -128,7 +132,7 @@ The findings and their state are listed below.
      - Stress rows at +3 dBm at fast_cold across the band.
      - carrier rows vds_peak_overdrive, driver_vds_overdrive,
        driver_vgd_overdrive.
-     - Partly met: power device 4.58 V and driver Vgd 1.98 V met; driver Vds open at 2.25 V.
+     - Met: power device 4.54 V, driver Vgd 1.91 V and driver Vds 2.11 V at +3 dBm.
    * - R3
      - The coil model's DC resistance equals its 2.4 GHz ESR, and the
        driver's drain level rested on the feed coil's 36 ohm.
@@ -140,7 +144,7 @@ The findings and their state are listed below.
        driver_vds and vds_peak at fast_cold.
      - Met: Q 10.0, 13.5 and 16.8 at f0, 2f0 and 3f0, DC share 2.0%. The
        driver's drain sits at its own Vgs (0.8 to 0.9 V); driver peak Vds
-       2.21 V and power device 4.66 V at fast_cold.
+       2.11 V and power device 4.55 V at fast_cold.
    * - R4
      - Resistor widths, MIM sizes and junction areas that the generators
        do not draw; the generic res_high_po does not match in LVS.
@@ -149,7 +153,7 @@ The findings and their state are listed below.
        at most 30 x 30 um, the generator's junction geometry, mult = m;
        Ld retuned on the drain capacitance.
      - LVS of power_stage and driver; power_stage row cds; network rows.
-     - Met: both cells match in LVS; extracted Cds 0.536 to 0.654 pF;
+     - Met: both cells match in LVS; extracted Cds 0.530 to 0.645 pF;
        Ld 2.4 nH. ngspice drops m on the fixed-width cells, so their
        parallel units are written one per line (design failures, 22).
    * - R5
@@ -177,7 +181,7 @@ The findings and their state are listed below.
        current, with no upper bound; the hot fast case is a row.
      - rows startup, startup_mismatch, startup_hot_fast, powerup rows;
        planted fault startup_open; unit tests.
-     - Met: on_ns at most 144 ns (154 ns in mismatch), 99 to 106 ns at ff,
+     - Met: on_ns at most 143 ns (151 ns in mismatch), 94 to 106 ns at ff,
        85 C; the fault reads 1100 ns, the run length, from a measured core
        voltage of 0.02 mV.
    * - R8
@@ -188,9 +192,9 @@ The findings and their state are listed below.
        of at most 0.1 ohm computed by the layout script; one carrier run
        with the buses' and gate's resistance added.
      - carrier psat at every corner; make crossings; make bus-run.
-     - Met: 13.87 dBm at slow_hot extracted, 13.66 dBm with 0.095 ohm in
-       each bus and 2.12 ohm of gate; 13.89 and 14.09 dBm at the hot
-       crossings. slow_cold is now the lowest corner (13.51 dBm).
+     - Met: 13.90 dBm at slow_hot extracted, 13.67 dBm with 0.095 ohm in
+       each bus and 2.12 ohm of gate; 13.95 and 14.05 dBm at the hot
+       crossings with the low supply. slow_hot is the lowest corner.
    * - R9
      - The driver took 36 mW and peaked at 1.93 to 2.02 V at tt;
        pae_band missed at the band edges.
@@ -201,21 +205,21 @@ The findings and their state are listed below.
      - carrier at 2.1/2.4/2.7 GHz, tt and fast_cold, 0 and +3 dBm;
        stability testbench.
      - Partly met: before drawing pae_band 29.8% and 32.3% at the edges;
-       extracted 28.5% and 28.2% (pending). Driver peak 2.05 to 2.12 V at
-       tt and 2.21 V at fast_cold (pending); pdc 97 to 102 mW (was 96).
+       extracted 29.0% and 28.8% (pending). Driver peak 2.16 V at tt and
+       2.11 V at fast_cold (met since R14); pdc 98 to 103 mW (was 96).
    * - R10
      - Without the coil models' DC drops the power device peaks near
        4.8 V at fast_cold.
      - high
      - Held to the 4.8 V budget at fast_cold, 0 and +3 dBm.
      - carrier rows vds_peak and vds_peak_overdrive.
-     - Met: 4.66 V at 2.1 GHz, 0 dBm, and 4.58 V at +3 dBm (extracted).
+     - Met: 4.55 V at 2.1 GHz, 0 dBm, and 4.54 V at +3 dBm (extracted).
    * - R11
      - 110 fF more drain capacitance moves gamma at 2.7 GHz by -0.09.
      - high
      - Ld and the gate coil retuned on the extracted cells.
      - network rows at every corner; carrier at every corner.
-     - Met: abs(gamma) at most 0.152 at tt and 0.223 at every corner
+     - Met: abs(gamma) at most 0.147 at tt and 0.218 at every corner
        (0.262 before the retune).
    * - R12
      - The power device's gate resistance is in neither the model nor a
@@ -237,3 +241,67 @@ The findings and their state are listed below.
        each coil).
      - Met: the worse figures of the bracket are in the datasheet,
        section 12.2.
+   * - R14
+     - The driver's current is the bias core's PTAT current through
+       minimum-length mirrors: 12 mA at slow_cold to 25 mA at fast_cold,
+       driver peak Vds 2.21 V at fast_cold and 2.36 V at ff, 85 C.
+     - high
+     - Every driver mirror at l = 0.5 um (xmr, xmnr w=5; xmpr, xmps w=15,
+       126 fingers in seven groups of 18); reference trimmed from 200 to
+       180 uA so that tt keeps its current. The bias core is unchanged.
+     - carrier prints idd_driver_dc_ma at every corner; rows driver_vds
+       and driver_vds_overdrive; crossings.
+     - Met at the four corners: driver current 13.7 / 18.8 /
+       21.8 / 23.2 mA at slow_cold / slow_hot / tt / fast_cold (12.2 /
+       19.2 / 21.6 / 25.2 mA before); driver peak Vds 2.16 V (tt) and
+       2.11 V (fast_cold, +3 dBm), rows driver_vds and
+       driver_vds_overdrive met; psat at slow_cold 14.16 dBm (13.51 dBm
+       before). Open at ff, 85 C, 1.98 V: 32.1 mA and 2.31 V, where the
+       core's PTAT current is highest (crossings, pending).
+   * - R15
+     - The gate network burns the driver's output (7.1 to 11.4 mW at tt),
+       fenced by stability with every coil law.
+     - high
+     - Gate straps and spines drawn clear of the drain bus (gate-drain
+       coupling 54 to 42 fF); Rg kept at 201 ohm and the stopper at 15
+       units, since 220 ohm or 17 units spend the gate conductance that the
+       flat-Q coil leaves; supply bypass 40 to 60 pF; feedback resistor kept
+       at 474 ohm (more lowers Rollett K near 1.9 GHz). The driver's class,
+       its feedback resistor, the power stage's idle and the bypass were
+       tried as attempts on the extracted core.
+     - make losses; stability at every corner with each coil law (make
+       bracket); attempt runs (scripts/variant_runs.py) at tt, slow_hot,
+       slow_cold and fast_cold.
+     - Partly met: gate conductance at fast_cold 0.62 mS with the
+       design's coil and 0.25 mS with the flat-Q coil (0.40 and 0.003 mS
+       before); PAE at the band edges 29.0% and 28.8% (28.5% and 28.2%
+       before); pae_band open with its attempts and loss table (datasheet,
+       sections 12.3 and 12.4).
+   * - R18
+     - The coil ladder's inductance is 1.548 times its 2.4 GHz value at
+       0.1 GHz, the square-root law itself; a flat-inductance coil exists
+       too.
+     - medium
+     - A third law in the bracket (flat inductance, loss flat above
+       1 MHz); the coil testbench prints the inductance at 0.1 and 7.2 GHz
+       against 2.4 GHz.
+     - make bracket (network, carrier, stability and coil at every corner
+       with each law); coil testbench in CI.
+     - Met: with every law at every corner K is at least 1.04,
+       abs(Delta) at most 0.87 and the gate conductance at least 0.25 mS;
+       inductance at 0.1 / 2.4 / 7.2 GHz 1.548 / 1 / 0.953 (skin effect),
+       1.217 / 1 / 0.924 (Q 10) and 1.023 / 1 / 1.000 (flat L); the worse
+       figure of every row is in the datasheet, section 12.2.
+   * - R21
+     - A second loop in the bias or a regulated driver supply would be
+       started by nothing that a row reads.
+     - high, if a loop is added
+     - No loop was added. The driver's supply stays a pfet mirror of the
+       bias core, whose start-up is unchanged. The class-AB driver from a
+       held VDRV was run only as a bound, with a behavioural error
+       amplifier, and was not built.
+     - startup testbench (rows startup, startup_mismatch,
+       startup_hot_fast).
+     - Not applicable while no loop is added: start-up 143 ns at slow_cold, 151 ns over ten mismatch
+       samples and 94 to 106 ns at the hot fast crossings; the planted
+       start-up fault is caught.
