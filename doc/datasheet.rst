@@ -929,16 +929,24 @@ and those of section 13 from ``signoff run signoff/power_stage.toml`` and
 That run of the amplifier's configuration ended SIGNOFF FAIL only because
 two rows of the pending list (driver_vds and driver_vds_overdrive) had
 nothing left failing under them; they were removed, and every planted
-fault was caught. CI_SENTENCE The loss table (section 12.4), the coil law
+fault was caught. CI's own script, ``.ci/run``, on a clean clone of
+commit 3654d91 with an empty HOME, gave the same spec/table.md (SIGNOFF
+OPEN for the amplifier with every failure on the pending list, SIGNOFF
+PASS for both drawn cells, every planted fault caught). With the
+installs, the tests, the layout and the planted faults it took 21 min
+31 s of wall time (144 min of CPU) on 8 cores with no other job on the
+machine, above the 20 min aimed for (12 min 9 s and 80 min of CPU on
+commit 1c7aaef). The loss table (section 12.4), the coil law
 bracket (section 12.2), the crossings (section 14), the buses' resistance
 run (section 13) and the typical curves (section 6) were made by their
 make targets on commit 6d5e7c8, whose circuits and layout are those of
 the final commit. The attempts of section 12.3 name their own commits.
 
 The CPU time of one run of each step at tt, measured by ``make cpu`` on
-this build machine, is listed below (a benchmark, not a timed test). The
-testbenches run on the extracted core, which has a device for every finger
-and takes about seven times the CPU of the schematic.
+commit 5e964e4 while other runs loaded the machine, is listed below (a
+benchmark, not a timed test). The testbenches run on the extracted core,
+which has a device for every finger and takes about seven times the CPU of
+the schematic.
 
 .. include:: cpu_time.rst
 

@@ -33,7 +33,7 @@ curves and the port note.
 ## Results
 
 The table below is `spec/table.md` of the sign-off run `signoff run signoff/ccf_pa.toml`
-in a CI run of `.ci/run` on a clean clone of commit PENDINGCOMMIT (2026-12-21) with an empty
+in a CI run of `.ci/run` on a clean clone of commit 3654d91 (2026-12-21) with an empty
 HOME. The power stage and the driver are simulated from their extracted layout
 (capacitance only), the bias, coils and passive blocks from their schematic;
 signoff marks every row "on the schematic" because some blocks stay schematic.
