@@ -936,7 +936,10 @@ PASS for both drawn cells, every planted fault caught). With the
 installs, the tests, the layout and the planted faults it took 21 min
 31 s of wall time (144 min of CPU) on 8 cores with no other job on the
 machine, above the 20 min aimed for (12 min 9 s and 80 min of CPU on
-commit 1c7aaef). The loss table (section 12.4), the coil law
+commit 1c7aaef, on another build machine). The design is not the cause:
+on this machine the startup testbench at tt (five runs) took 858 s of CPU
+on commit 3654d91, 830 s with the driver and bias of commit 452ef8c and
+904 s with the 40 pF bypass, and the carrier at 2.4 GHz 122 s and 111 s. The loss table (section 12.4), the coil law
 bracket (section 12.2), the crossings (section 14), the buses' resistance
 run (section 13) and the typical curves (section 6) were made by their
 make targets on commit 6d5e7c8, whose circuits and layout are those of

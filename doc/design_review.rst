@@ -99,7 +99,7 @@ The findings and their state are listed below.
      - One drive sweep of the whole amplifier a corner, in the model
        testbench only; damped supply lead; per-testbench CPU budgets.
      - CPU table of the datasheet, section 16; the whole sign-off run timed.
-     - Partly met: on the extracted core one carrier run takes 70 s of CPU, startup 131 s, stability 9.8 s, network 1.5 s and the model testbench, with its one drive sweep of the whole amplifier, 233 s, measured on a loaded machine (CPU table of the datasheet, section 16); the whole CI run of commit 3654d91 took 21 min 31 s on 8 quiet cores (144 min of CPU), against 12 min 9 s (80 min) on commit 1c7aaef. CI time is the subject of finding R20, not built yet.
+     - Partly met: on the extracted core one carrier run takes 70 s of CPU, startup 131 s, stability 9.8 s, network 1.5 s and the model testbench, with its one drive sweep of the whole amplifier, 233 s, measured on a loaded machine (CPU table of the datasheet, section 16); the whole CI run of commit 3654d91 took 21 min 31 s on 8 quiet cores (144 min of CPU), against 12 min 9 s (80 min) on commit 1c7aaef on another build machine; on this machine the driver and bias of commit 452ef8c take within 10% of the same CPU. CI time is the subject of finding R20, not built yet.
    * - 9
      - A Rapp model cannot follow class-AB gain expansion.
      - medium
