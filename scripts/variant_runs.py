@@ -27,6 +27,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from ccf_pa.traces import TraceError, read_values  # noqa: E402
+from coil_bracket import copy_tree  # noqa: E402
+
 CONFIG = "signoff/ccf_pa.toml"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 LAWS = {"skin": [], "flat_q": ["--flat-q"], "flat_l": ["--flat-l"]}
@@ -72,12 +78,7 @@ def make_tree(out, patches, laws, schematic, base):
                                  capture_output=True).stdout
         subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
     else:
-        files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, check=True,
-                               capture_output=True).stdout.split(b"\0")
-        for name in filter(None, files):
-            target = tree / name.decode()
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / name.decode(), target)
+        copy_tree(tree)
     for patch in patches:
         subprocess.run(["patch", "-p1", "-s", "-i", str(Path(patch).resolve())], cwd=tree, check=True)
     subprocess.run(["make", "-s", "layout"], cwd=tree, check=True, stdout=subprocess.DEVNULL)
@@ -102,12 +103,10 @@ def read_figures(folder):
     logs = sorted(folder.glob("spec/*/*/post.log"))
     if len(logs) != 1:
         raise SystemExit(f"variant_runs: {folder} holds {len(logs)} post logs, expected one")
-    figures = {}
-    for line in logs[0].read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    try:
+        return read_values(logs[0])
+    except TraceError as error:
+        raise SystemExit(f"variant_runs: {error}") from None
 
 
 def run(tree, bench, corner, folder, ats=()):
