@@ -63,19 +63,10 @@ layout-plot: $(PLOT_CELLS:%=build/gds/%.gds)
 	$(LAYOUT_PY) scripts/layout_plot.py $(PLOT_PNG) $^
 
 # Every configuration is run whole; the last line of each is its verdict.
-# The drawn cells' runs take about a minute beside the amplifier's twenty,
-# so all run side by side, each into its own log, printed once all have
-# ended. Fault builds happen in signoff's own copies, so no run writes
-# build/gds under another.
 signoff: $(VENV)/.done
-	@mkdir -p build/logs; pids=""; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/signoff_$$(basename $$config .toml).log 2>&1 & \
-	  pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
-	exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
