@@ -953,6 +953,16 @@ the schematic.
 
 .. include:: cpu_time.rst
 
+The whole CI runs, timed with the shell's time around ``.ci/run``, are
+listed below. Every one is above the 20 min aimed for on this machine.
+Running the three configurations side by side and starting the hot fast
+start-up runs first (commit cfe4502) did not shorten the run, because the
+amplifier's configuration alone keeps the eight cores busy, and was
+reverted. Shortening CI with every row kept is left to finding R20 of the
+design review, which is not built yet.
+
+.. include:: ci_time.rst
+
 17. Verification status
 =======================
 
@@ -967,4 +977,4 @@ law bracket (section 12.2), the loss table (section 12.4), the attempt
 runs (section 12.3), the carrier with the buses' resistance (section 13),
 the typical curves (section 6) and the CPU table (section 16). What was not run is listed at the end of section 5. The design
 failures met on the way, with their causes and fixes, are in the document
-ccf_pa design failures, entries 1 to 36.
+ccf_pa design failures, entries 1 to 37.

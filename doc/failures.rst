@@ -346,3 +346,17 @@ while the settling row read 0.002 dB because the droop changes slowly
 against the last two windows. A 30 MHz corner would settle, at 65% more
 inductance at 0.1 GHz. The bracket keeps the 1 MHz law, and its carrier
 figures with that coil are low by that much.
+
+37. CI over its time on this build machine
+------------------------------------------
+
+The whole CI run took 21 min 31 s on a clean clone of commit 3654d91 (144
+min of CPU) against 12 min 9 s on commit 1c7aaef on an earlier build
+machine. The design is not the cause: on this machine the startup
+testbench at tt took 858 s of CPU with the new driver and 830 s with that
+of commit 452ef8c. Running the three configurations side by side and
+scheduling the hot fast start-up row first took 22 min 3 s, because the
+amplifier's configuration already keeps the eight cores busy, so that
+change was reverted. The carrier's drain-capacitance fixture costs about a
+quarter of each carrier run (82 s against 60 s of CPU at tt without it),
+which is where finding R20 of the design review can start.
