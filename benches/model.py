@@ -167,6 +167,7 @@ def figures(sweep, gain_small):
         "gain_low_db": sweep["pout_dbm"][0] - sweep["pin_dbm"][0],
         "fit_gain_rms_db": float(np.sqrt(np.mean((pout_fit - sweep["pout_dbm"]) ** 2))),
         "fit_phase_rms_deg": float(np.sqrt(np.mean((phase_fit - sweep["phase_deg"]) ** 2))),
+        "evm_pout_avg_dbm": evm["pout_avg_dbm"],
         "evm_pin_avg_dbm": evm["pin_avg_dbm"],
         "evm_pin_peak_dbm": evm["pin_peak_dbm"],
         "evm_papr_db": evm["papr_db"],

@@ -26,15 +26,20 @@ ven     ENSRC 0 {vdd}
 ren     ENSRC EN 100
 
 * gate-admittance fixture
-* A second power stage with its own output network, load and drain supply,
-* biased from a copy of the amplifier's VG (its own replica would load VG),
-* driven at its gate against that copy.
-egfix   VGFIX 0 xdut.vg 0 1
+* A second power stage with its own output network, load, drain supply and
+* bias, so that Rg returns into the same VG network as in the amplifier
+* (bypass, mirror output and replica). An ideal VG here read the least gate
+* conductance about 0.17 mS high.
+* The gate is driven against a copy of the amplifier's VG, which has the same
+* DC level and no AC during the gate sweep. A copy of the fixture's own VG
+* would follow it and drive the gate in step.
+xgbias  EN VDD 0 VGFIX VBDFIX bias
 xgps    GFIX DFIX VGFIX 0 power_stage
 xgon    DFIX OFIX PAFIX 0 output_network
 rgload  OFIX 0 50
 vpafix  PAFIX 0 {vdd_pa}
-vgate   GFIX VGFIX dc 0 ac 0
+egcopy  VGCOPY 0 xdut.vg 0 1
+vgate   GFIX VGCOPY dc 0 ac 0
 
 .options num_threads=1
 

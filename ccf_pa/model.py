@@ -399,6 +399,8 @@ def evm_of_model(model, pout_dbm=4.0, count=SYMBOLS, sps=SAMPLES_PER_SYMBOL,
 
     The shaped input is scaled so that the model's average output power is
     pout_dbm; pin_peak_dbm tells whether its peak stayed within the sweep.
+    A model that cannot reach pout_dbm is measured at its highest drive,
+    where nearly every sample is clipped, and pout_avg_dbm falls short.
     """
     if not model.a_max > 0:
         raise ModelError(f"model a_max must be positive, got {model.a_max}")
@@ -416,20 +418,19 @@ def evm_of_model(model, pout_dbm=4.0, count=SYMBOLS, sps=SAMPLES_PER_SYMBOL,
     # input scale on log scale, peak from 1e-6 to 100 times a_max
     top = math.log(100 * model.a_max / peak)
     bottom = top + math.log(1e-6)
-    reached = output_dbm(top)
-    if reached < pout_dbm:
-        raise ModelError(
-            f"model saturates at {reached:.3f} dBm average output, "
-            f"below the {pout_dbm} dBm asked")
+    reachable = output_dbm(top) >= pout_dbm
     if output_dbm(bottom) > pout_dbm:
         raise ModelError(f"model exceeds {pout_dbm} dBm average output at the lowest drive")
-    log_scale = brentq(lambda s: output_dbm(s) - pout_dbm, bottom, top,
-                       xtol=1e-14, rtol=4 * np.finfo(float).eps, maxiter=200)
+    if reachable:
+        log_scale = brentq(lambda s: output_dbm(s) - pout_dbm, bottom, top,
+                           xtol=1e-14, rtol=4 * np.finfo(float).eps, maxiter=200)
+    else:
+        log_scale = top
 
     a = math.exp(log_scale) * waveform
     v = model(a)
     pout_avg_dbm = average_dbm(v)
-    if abs(pout_avg_dbm - pout_dbm) > POWER_TOLERANCE_DB:
+    if reachable and abs(pout_avg_dbm - pout_dbm) > POWER_TOLERANCE_DB:
         raise ModelError(
             f"average output {pout_avg_dbm:.4f} dBm misses the {pout_dbm} dBm asked")
 

@@ -8,6 +8,13 @@
 * Multiplied devices carry mult equal to m, so that the kit's mismatch model
 * scales with the whole area and not with one unit.
 *
+* The core's nfets and resistor are four times the area that the currents
+* need. Every mirror copies the core, so its spread reaches both idle
+* currents, and at the former sizes the driver's current moved by up to 7%
+* over ten mismatch samples at tt. xmsd grows with xmn1, because it must
+* still overcome xmsu at the lower gate voltage, or the kick stays on and
+* sets the currents in place of xrs.
+*
 * Currents and voltages in the comments are from operating points of this
 * block with its power-stage and driver loads, at tt unless a range over the
 * four corners is given.
@@ -21,16 +28,16 @@ xmin  ENB EN  VSS VSS sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.1
 * constant-gm core
 xmp1  PG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4  $ 5 uA a unit keeps Vsg near 1.25 V at ss, -40 C
 xmp2  NA  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4  $ matches xmp1
-xmn1  NA  NA  VSS VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4  $ weak inversion, so the current is PTAT over Rs
-xmn2  PG  NA  NS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ K = 4 against xmn1
-xrs   NS  VSS VSS     sky130_fd_pr__res_high_po_0p69 l=5.7                                                      $ 22 uA a branch at tt
+xmn1  NA  NA  VSS VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ weak inversion, so the current is PTAT over Rs
+xmn2  PG  NA  NS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=64 mult=64 $ K = 4 against xmn1
+xrs   NS  VSS VSS     sky130_fd_pr__res_high_po_2p85 l=20.5                                                     $ 22 uA a branch at tt
 
 * start-up
 * The kick stays on until the core runs and VG is close to its final value.
 * Sensing VG alone fails on a slow supply ramp, where the kick can charge VG
 * while the core is still off.
 xmsu  X   ENB VDD VDD sky130_fd_pr__pfet_01v8      w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ 1.6 to 5 uA, lost to xmsd and xmsv once the core runs
-xmsd  X   NA  XS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  mult=2  $ conducts only once the core runs
+xmsd  X   NA  XS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  mult=8  $ conducts only once the core runs, half of xmn1
 xmsv  XS  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58               $ tracks the power-stage replica, trips 0.08 to 0.21 V below the final VG
 xmse  X   ENB VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ holds the kick off in sleep
 xmst  PG  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.5  ad=0.174 as=0.174 pd=1.78 ps=1.78               $ pulls PG to 0.17 to 0.35 V while X is high
@@ -46,6 +53,6 @@ xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16
 xcg   VG  VSS             sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2 mult=2                                                $ 2.5 pF, 27 ohm at 2.4 GHz, small against Rg
 
 * driver gate bias
-xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36 mult=36 $ 180 uA, 21.8 mA in the driver at tt
+xmpd  VBD PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 $ 160 uA, 19.4 mA in the driver at tt
 xcd   VBD VSS             sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                                   $ 0.8 pF, the driver's gate resistor blocks RF
 .ends bias

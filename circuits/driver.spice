@@ -30,16 +30,16 @@ xm1   DRV  IN   VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.825 as=0.8975 pd
 * inside the driver array, between two dummies of their own size. Every mirror
 * device is drawn at l=0.5 because the output conductance of l=0.15 devices
 * spread the driver's current over supply and process.
-xmr   VBD  VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58             $ 180 uA at tt
+xmr   VBD  VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58             $ 160 uA at tt
 xmnr  PREF VBD  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdmr  VSS  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 xdum  VSS  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2 $ array ends
 
 * drain supply, 1:126 pfet mirror
-* The carrier testbench at 2.4 GHz, on the extracted layout with a 180 uA
-* reference, gives a driver current of 13.7 mA at slow_cold, 18.8 mA at
-* slow_hot, 21.8 mA at tt and 23.2 mA at fast_cold (+3 dBm). EN low empties VBD, so the mirror and the driver carry no current
-* in sleep.
+* The carrier testbench at 2.4 GHz, on the extracted layout with a 160 uA
+* reference, gives a driver current of 12.5 mA at slow_cold, 17.3 mA at
+* slow_hot, 19.4 mA at tt and 20.4 mA at fast_cold (+3 dBm). EN low empties
+* VBD, so the mirror and the driver carry no current in sleep.
 xmpr  PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmps  VDRV PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=2.175 as=2.4167 pd=15.29 ps=16.989 m=126 mult=126 $ 1890 um, seven groups of 18
 xdmp  VDD  VDD  VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=2 mult=2

@@ -5,11 +5,15 @@
 .subckt output_network D RFOUT VDD_PA VSS
 
 * drain feed, parallel resonance with Cds at 2f0
-xld   VDD_PA D      coil l=2.4n                                            $ tuned on the extracted drain, 0.57 pF at tt
+* Ld sits above the 1.7 nH that resonates the extracted drain (0.64 pF at
+* tt) at 2f0, which moves the load at 2.1 GHz toward the centre's. Each
+* 0.1 nH more lowers Rollett K near 1.8 GHz at slow_cold by about 0.03 with
+* a coil of Q 10 at every frequency.
+xld   VDD_PA D      coil l=2.5n
 * The bypass keeps the feed coil's f0 current out of the damping resistor,
-* which took 1.4 mW at 2.1 GHz behind 40 pF. More than 60 pF takes Rollett K
-* below 1 near 1.8 GHz at slow_cold with a coil of Q 10 at every frequency.
-xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=30    l=30    m=33 mult=33       $ 60 pF bypass
+* which took 1.4 mW at 2.1 GHz behind 40 pF. Each 10 pF more lowers Rollett
+* K near 1.8 GHz at slow_cold by about 0.025 with the same coil.
+xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=29.69 l=29.69 m=28 mult=28       $ 50 pF bypass
 
 * series resonance at 2f0
 xl2   D      N2     coil l=1.85n
@@ -19,10 +23,10 @@ xc2   N2     VSS    sky130_fd_pr__cap_mim_m3_1 w=17.07 l=17.07             $ 0.5
 * The series L-C at the output replaces a plain DC block. Its reactance falls
 * with frequency and cancels most of the tank's susceptance slope, so the
 * drain sees 41 to 46 ohm with abs(gamma) below 0.2 from 2.1 to 2.7 GHz.
-xls   D      M      coil l=0.8n
-xcp   M      VSS    sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95             $ 0.34 pF
-xcb   M      NB     sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34             $ 1.2 pF, DC block
-xlb   NB     RFOUT  coil l=2.38n
+xls   D      M      coil l=0.7n
+xcp   M      VSS    sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64             $ 0.28 pF
+xcb   M      NB     sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2              $ 1.5 pF, DC block
+xlb   NB     RFOUT  coil l=2.05n
 
 * supply-lead damping
 * The 1 nH package lead rings against the bypass. 2 ohm in series with

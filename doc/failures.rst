@@ -360,3 +360,27 @@ amplifier's configuration already keeps the eight cores busy, so that
 change was reverted. The carrier's drain-capacitance fixture costs about a
 quarter of each carrier run (82 s against 60 s of CPU at tt without it),
 which is where finding R20 of the design review can start.
+
+38. Gate fixture driven in step with its own bias
+-------------------------------------------------
+
+The stability testbench's gate fixture was given a bias instance of its
+own, so that the gate bias resistor returns into the same VG network as in
+the amplifier. Its gate was first driven against an ideal copy of that
+same VG. In the AC sweep the copy followed VG, so the drive appeared on
+both ends of the resistor, the device's own conductance vanished from the
+figure, and the least gate conductance read 5.5 mS at fast_cold. The gate
+is now driven against a copy of the amplifier's VG, which has the same DC
+level and no AC during the gate sweep, and the figure is 0.457 mS.
+
+39. Start-up kick held on by a larger bias core
+-----------------------------------------------
+
+The bias core's nfets were made four times larger to cut the mismatch of
+the idle currents. Their gate voltage fell from 0.70 to 0.62 V at tt, the
+start-up sense device xmsd, which shares that gate, could no
+longer pull the kick node below the trip of xmst, and the kick stayed on
+after start-up. It then set the core current instead of the resistor, so
+the currents moved by 0.2% when the resistor was changed by 15%. xmsd was
+scaled with the core (2 to 8 units), the kick node now falls to 30 mV at
+tt, and the currents follow the resistor again.

@@ -394,9 +394,26 @@ def test_evm_of_model_is_deterministic():
     assert evm_of_model(model, seed=1)["evm_db"] != first["evm_db"]
 
 
-def test_unreachable_output_fails():
-    with pytest.raises(ModelError, match="saturates at .* below the 16.0 dBm asked"):
-        evm_of_model(exact_model(expanding), pout_dbm=16.0)
+def test_unreachable_output_is_measured_at_the_top_drive():
+    model = exact_model(expanding)
+    reachable = evm_of_model(model, pout_dbm=9.0)
+    result = evm_of_model(model, pout_dbm=16.0)
+    print("expanding law asked for 16 dBm: " +
+          ", ".join(f"{name} {value:.3f}" for name, value in result.items()))
+
+    # output and drive short of the asked power, and the clipped signal fails
+    assert 9.0 < result["pout_avg_dbm"] < 16.0 - 1.0
+    assert result["pin_avg_dbm"] > reachable["pin_avg_dbm"] + 20.0
+    assert result["evm_db"] > -15.0
+
+    # achieved output recomputed from the returned drive
+    symbols = qam64(SYMBOLS, 2024)
+    waveform = shape(symbols, SAMPLES_PER_SYMBOL, ROLL_OFF)
+    scale = math.sqrt(100 * 1e-3 * 10 ** (result["pin_avg_dbm"] / 10)
+                      / np.mean(np.abs(waveform) ** 2))
+    v = model(scale * waveform)
+    assert 10 * math.log10(np.mean(np.abs(v) ** 2) / 100 / 1e-3) == pytest.approx(
+        result["pout_avg_dbm"], abs=0.01)
 
 
 # ------------------------------------------------------------------------------
