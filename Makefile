@@ -106,16 +106,20 @@ cpu: $(VENV)/.done layout
 
 # The coil law bracketed by a coil of Q 10 at every frequency
 bracket: $(VENV)/.done layout
-	$(PYTHON) scripts/coil_bracket.py build/bracket doc/coil_bracket.rst
+	$(PYTHON) scripts/coil_bracket.py build/bracket doc/coil_bracket.rst --jobs 3 --cores 3
 
 # Each block's shortest testbench at the crossing corners
 crossings: $(VENV)/.done layout
 	$(PYTHON) scripts/crossings.py build/crossings doc/crossings.rst
 
-# The extracted carrier with the drawn buses' resistance, slow_hot, 2.4 GHz
+# The extracted carrier with the drawn buses' resistance, slow_hot at 2.4 GHz
+# and tt at the band edges
 bus-run: $(VENV)/.done layout
 	$(PYTHON) scripts/bus_resistance_run.py build/bus_run slow_hot 2.4e9 > doc/bus_resistance.txt
-	cat doc/bus_resistance.txt
+	$(PYTHON) scripts/bus_resistance_run.py build/bus_run_tt_2.1e9 tt 2.1e9 > build/bus_tt_2.1.txt
+	$(PYTHON) scripts/bus_resistance_run.py build/bus_run_tt_2.7e9 tt 2.7e9 > build/bus_tt_2.7.txt
+	{ cat build/bus_tt_2.1.txt; echo; tail -n +2 build/bus_tt_2.7.txt; } > doc/bus_resistance_edges.txt
+	cat doc/bus_resistance.txt doc/bus_resistance_edges.txt
 
 # Power lost in each part at 2.1, 2.4 and 2.7 GHz, schematic and extracted
 losses: $(VENV)/.done layout

@@ -49,11 +49,11 @@ RFIN    input      50 ohm, DC-blocked, -20 to       carrier input; 0 dBm availab
                    +3 dBm available                 rated drive
 RFOUT   output     50 ohm load, DC-blocked          output, 13 dBm or more at the rated drive
 EN      input      static CMOS level, 0 V or VDD    high: amplifier on; low: sleep
-VDD     supply     1.62 to 1.98 V, 22 mA at tt      driver and bias
-                   (14 to 24 mA over the corners)
-VDD_PA  supply     1.9 to 2.3 V, 10.3 mA idle and   power-stage drain through Ld
-                   30 mA at the rated drive at tt
-                   (26 to 32 mA over the corners)
+VDD     supply     1.62 to 1.98 V, 20 mA at tt      driver and bias
+                   (13 to 21 mA over the corners)
+VDD_PA  supply     1.9 to 2.3 V, 10.1 mA idle and   power-stage drain through Ld
+                   29 mA at the rated drive at tt
+                   (25 to 33 mA over the corners)
 VSS     ground                                      common ground and substrate
 ======  =========  ===============================  ===========================================
 
@@ -77,15 +77,15 @@ coil is lumped with a Q of 10 at 2.4 GHz (section 7).
                                |                                     |
                              24 nH                                   +-------+---------------+
                                |                                     |       |               |
-   RFIN --||--UUU--[driver]----+ DRV --||--+-- G --[power_stage]-- D   Ld    60 pF      2 ohm, 100 pF
-         9 pF 4 nH  (drawn)         3.6 pF |        (drawn)        |  2.4 nH  to VSS     to VSS
+   RFIN --||--UUU--[driver]----+ DRV --||--+-- G --[power_stage]-- D   Ld    50 pF      2 ohm, 100 pF
+         9 pF 4 nH  (drawn)         7.2 pF |        (drawn)        |  2.5 nH  to VSS     to VSS
                                            |                       |    |
                                         2.35 nH                    +----+
                                            |                       |
                                         19.8 pF                    +--UUU--+--||---UUU-- RFOUT
-                                           |                       | 0.8 nH | 1.2 pF 2.38 nH
+                                           |                       | 0.7 nH | 1.5 pF 2.05 nH
                                           VSS                      |        |
-                                                                1.85 nH   0.34 pF
+                                                                1.85 nH   0.28 pF
                                                                    |        |
                                                                 0.59 pF    VSS
                                                                    |
@@ -100,20 +100,20 @@ Block           Part             Value                       Kit device or model
 input_match     DC block         9 pF                        5 x cap_mim_m3_1 30 x 30 um
 input_match     series coil      4 nH                        lumped coil, Q 10
 interstage      drain feed       24 nH                       lumped coil, Q 10
-interstage      series C         3.6 pF                      2 x cap_mim_m3_1 30 x 30 um
+interstage      series C         7.2 pF                      4 x cap_mim_m3_1 29.81 x 29.81 um
 interstage      gate coil        2.35 nH                     lumped coil, Q 10
 interstage      AC ground        19.8 pF                     11 x cap_mim_m3_1 30 x 30 um
-output_network  Ld               2.4 nH                      lumped coil, Q 10
+output_network  Ld               2.5 nH                      lumped coil, Q 10
 output_network  L2, C2           1.85 nH, 0.59 pF            coil; cap_mim_m3_1 17.07 x 17.07 um
-output_network  match            0.8 nH, 0.34 pF, 1.2 pF,    coils; cap_mim_m3_1 12.95 and 24.34 um
-                                 2.38 nH
-output_network  supply bypass    60 pF                       33 x cap_mim_m3_1 30 x 30 um
+output_network  match            0.7 nH, 0.28 pF, 1.5 pF,    coils; cap_mim_m3_1 11.64 and 27.2 um
+                                 2.05 nH
+output_network  supply bypass    50 pF                       28 x cap_mim_m3_1 29.69 x 29.69 um
 output_network  lead damper      2 ohm and 100 pF            res_generic_nd; 55 x cap_mim_m3_1
 bias            VG decoupling    2.5 pF                      cap_mim_m3_1
 ==============  ===============  ==========================  ==========================================
 
 Every testbench feeds VDD_PA through a 1 nH, 0.1 ohm package lead, and the
-damper holds the lead's ringing against the 60 pF bypass. VDD is fed
+damper holds the lead's ringing against the 50 pF bypass. VDD is fed
 without a lead; a lead on VDD was not simulated. The driver's supply node
 VDRV has 10.8 pF to VSS inside the drawn driver. The transceiver must give
 RFIN a 50 ohm source and RFOUT a 50 ohm load; other loads were not run.
@@ -134,7 +134,7 @@ fast_cold  ff       1.98      2.3         -40    low
 =========  =======  ========  ==========  =====  ==============
 
 The rated drive is 0 dBm of available power at RFIN. At 2.4 GHz and tt
-the gain there is compressed by 6.8 dB from its small-signal value
+the gain there is compressed by 7.2 dB from its small-signal value
 (extracted), so 0 dBm is the saturated condition of every carrier figure.
 
 5. Electrical characteristics
@@ -155,9 +155,10 @@ The carrier figures of the same run at tt across the band, and at
 .. include:: tables/carrier.rst
 
 In the ten mismatch samples of the carrier at tt and 2.4 GHz the output
-lies between 15.20 and 15.38 dBm and PAE between 31.7% and 32.2%.
+lies between 15.11 and 15.26 dBm, PAE between 32.8% and 33.1% and the
+driver's peak Vds between 2.08 and 2.15 V.
 
-The rows still missed are pae_band, load_z2 and load_z3. Their best figures and recorded attempts are in
+The rows still missed are load_z2 and load_z3. Their best figures and recorded attempts are in
 section 12, and they stand in ``signoff/pending``, which CI prints. The
 following is not checked by any row: the input return loss, the EN
 threshold, a lead or ripple on VDD, loads other than 50 ohm, memory effects
@@ -180,7 +181,7 @@ section 11) on the commit named in its title.
 .. image:: drive.png
 
 The gain falls steadily from the smallest drive, so the output 1 dB
-compression point (dotted, 9.37 dBm) lies about 6 dB below the saturated
+compression point (dotted, 9.12 dBm) lies about 6 dB below the saturated
 output at tt.
 
 6.2 Output and PAE against frequency
@@ -201,10 +202,11 @@ testbench (extracted core) on the commit named in the table.
 The figure shows the drain voltage and the intrinsic drain current
 (rebuilt from its f0, 2f0 and 3f0 content, Cds de-embedded) over two
 periods at 2.1, 2.4 and 2.7 GHz, tt, at the rated drive. Gamma moves from
-+0.10 at 2.1 GHz through -0.04 at 2.4 GHz to -0.15 at 2.7 GHz (network
++0.18 at 2.1 GHz through +0.03 at 2.4 GHz to -0.11 at 2.7 GHz (network
 table of section 8), so these are the ends and the centre of its range at
-tt. The figure and the table below are made by ``make waveforms`` from
-three carrier runs, extracted.
+tt. Under drive the carrier's own de-embedded loads give gamma of +0.20,
++0.05 and -0.09 (table below). The figure and the table are made by
+``make waveforms`` from three carrier runs, extracted.
 
 .. image:: drain_waveforms.png
 
@@ -217,7 +219,7 @@ The second and third harmonics at RFOUT at the rated drive, from the
 carrier testbench of the sign-off run (section 5), are listed in the first
 carrier table of section 5 for 2.1 to 2.7 GHz at tt, and in the table of
 section 6.2 for 2.0 to 2.8 GHz at tt and slow_hot. The second harmonic lies
-between -32.1 and -20.0 dBc and the third between -24.7 and -21.0 dBc
+between -31.9 and -18.4 dBc and the third between -28.2 and -21.0 dBc
 from 2.1 to 2.7 GHz at tt. The
 output network has no harmonic filter beyond the L2-C2 trap and the match;
 a transceiver that needs lower harmonics must add its own filter.
@@ -234,19 +236,20 @@ Block           Main devices
 input_match     9 pF DC block and 4 nH series coil to the driver's gate
 driver          nfet_01v8 500 um (5 x 20 x 5/0.15 um), self-biased through a
                 DC-coupled 474 ohm feedback resistor; supply from a 1:126
-                pfet_01v8 mirror (1890 um, 7 x 18 x 15/0.5 um) of a 180 uA
-                reference through nfet_01v8 5/0.5 um, 21.8 mA at tt (13.7
-                to 23.2 mA over the corners); 10.8 pF supply bypass
-interstage      24 nH drain feed; series 3.6 pF (DC block); 2.35 nH shunt
+                pfet_01v8 mirror (1890 um, 7 x 18 x 15/0.5 um) of a 160 uA
+                reference through nfet_01v8 5/0.5 um, 19.4 mA at tt (12.5
+                to 20.4 mA over the corners); 10.8 pF supply bypass
+interstage      24 nH drain feed; series 7.2 pF (DC block); 2.35 nH shunt
                 gate coil to a 19.8 pF AC ground
 power_stage     nfet_g5v0d10v5 800 um (4 x 20 x 10/0.5 um), 10.3 mA idle at
                 tt; two-finger replica (1:40) at the array's centre; Rg
                 201 ohm; gate stopper of 15 res_high_po_5p73 units (6.6 ohm)
                 plus 2.1 ohm of drawn gate
-output_network  Ld 2.4 nH with a 60 pF supply bypass; L2 1.85 nH and C2
-                0.59 pF to VSS; match 0.8 nH, 0.34 pF, 1.2 pF and 2.38 nH;
+output_network  Ld 2.5 nH with a 50 pF supply bypass; L2 1.85 nH and C2
+                0.59 pF to VSS; match 0.7 nH, 0.28 pF, 1.5 pF and 2.05 nH;
                 2 ohm (n+ diffusion) and 100 pF damping of the supply lead
-bias            beta-multiplier core, 22 uA a branch; mirror outputs to the
+bias            beta-multiplier core, 22 uA a branch, nfets and resistor
+                enlarged for matching; mirror outputs to the
                 power stage's replica (VG) and the driver's reference (VBD);
                 kick device and sleep clamps
 coil            lumped coil, Q of 10 at 2.4 GHz, skin-effect loss
@@ -260,8 +263,8 @@ with it (L is 5% higher at 1 GHz and 3% lower at 4.8 GHz). Q is 10.0, 13.5
 and 16.8 at 2.4, 4.8 and 7.2 GHz (coil testbench). ``scripts/coil_ladder.py``
 fits the sections and writes ``circuits/coil.spice``.
 
-The kit's fixed-width resistor cells are used throughout (res_high_po_0p69,
-_2p85 and _5p73), and every drawn unit is at least 0.51 um long. MIM units
+The kit's fixed-width resistor cells are used throughout (res_high_po_2p85
+and _5p73), and every drawn unit is at least 0.51 um long. MIM units
 are at most 30 x 30 um, every MOS carries the junction areas and perimeters
 that the generator draws for its fingers, and mult equals m.
 
@@ -272,15 +275,19 @@ Ld with Cds forms the parallel resonance near 2f0 (Ld = 1/(4 w0^2 Cds)
 as a start), and L2 with C2 is series-resonant at 2f0. Ld is tuned on the
 drain capacitance of the drawn power stage, 0.571 pF at tt (0.530 to
 0.645 pF over the corners, power stage testbench, extracted), against
-0.43 pF on the schematic. It is 2.4 nH, set by sweeps of the network
-testbench on the drawn cell rather than by the formula, which gives 1.9 nH
-for Cds alone. L2 = 1.85 nH and C2 = 0.59 pF (m = C2/Cds = 1.03 at tt) are
-kept, because a C2 scaled with Cds (0.70 pF with 1.57 nH) widened gamma to
-0.28 at slow_cold, 2.7 GHz. The match is a series 0.8 nH coil from the drain, a
-shunt 0.34 pF capacitor, and a series 1.2 pF and 2.38 nH section to RFOUT.
-The series L-C section falls in reactance with frequency and cancels most
-of the tank's susceptance slope, so abs(gamma) stays within 0.218 over the
-band at every corner (network testbench, run of section 5, extracted).
+0.43 pF on the schematic. It is 2.5 nH, above the 1.9 nH that the formula
+gives for Cds alone, set first by sweeps of the network testbench on the
+drawn cell and then by the band's shape (section 12.3): 0.1 nH more moves
+the load's real part at 2.1 GHz toward the centre's and costs about 0.03
+of Rollett K at slow_cold with the flat-Q coil. L2 = 1.85 nH and C2 =
+0.59 pF (m = C2/Cds = 1.03 at tt) are kept, because a C2 scaled with Cds
+(0.70 pF with 1.57 nH) widened gamma to 0.28 at slow_cold, 2.7 GHz. The
+match is a series 0.7 nH coil from the drain, a shunt 0.28 pF capacitor,
+and a series 1.5 pF and 2.05 nH section to RFOUT. The series L-C section
+falls in reactance with frequency and cancels most of the tank's
+susceptance slope, so abs(gamma) stays within 0.181 at tt and 0.199 at
+every corner over the band (network testbench, run of section 5,
+extracted).
 
 The network testbench gives the loads seen by the intrinsic drain current,
 with the device's drain capacitance from its operating point across the
@@ -298,8 +305,13 @@ eq. 2); an inductive load gives a positive gamma.
 A beta-multiplier core in weak inversion (K = 4) sets about 22 uA a branch.
 One mirror output feeds the two-finger g5v0d10v5 replica at the centre of
 the power device's array (VG, 2.5 pF decoupling), another the driver's
-reference pair (VBD, 180 uA at tt), whose copy sets the driver's pfet
-supply mirror. With EN low every mirror node and VG are clamped to their
+reference pair (VBD, 160 uA at tt), whose copy sets the driver's pfet
+supply mirror. The core's nfets (16 and 64 units of 4/2 um) and
+its resistor (res_high_po_2p85, 20.5 um) are drawn four and 15 times
+larger than the currents need, because every mirror copies the core's
+spread: at the former sizes the driver's current moved by up to 7.0% over
+the ten mismatch samples of the carrier at tt, and 4.5% now (extracted
+core). With EN low every mirror node and VG are clamped to their
 rails, so the driver and the power stage carry no current. After EN rises a weak pull-up turns on a kick
 device on the mirror gate, which is released only when the core conducts
 and VG is within about 0.1 to 0.2 V of its final value.
@@ -334,8 +346,13 @@ rows run with the 6.6 ohm alone. The stability testbench
 gives Rollett K and abs(Delta) of the whole amplifier from 0.1 to 8 GHz at
 quiescent bias, and the minimum real part of the admittance into the
 power-stage gate, measured on a copy of the power stage with its own
-output network and load. Its figures from the run of section 5 are listed
-below.
+output network, load and bias instance. The gate bias resistor of that
+copy returns into the same VG network as in the amplifier (the 2.5 pF
+bypass, the mirror output and the replica), and its gate is driven against
+a copy of the amplifier's VG, which sets only the DC level. An ideal VG in
+its place read the least gate conductance at fast_cold about 0.17 mS high
+(0.622 against 0.457 mS on commit 290d2a7). Its figures from the run of
+section 5 are listed below.
 
 .. include:: tables/stability.rst
 
@@ -383,7 +400,10 @@ sequence, the input scaled for 4 dBm average output, the same filter as
 the matched filter, and a least-squares complex gain. Because the model is
 memoryless, the EVM holds for any symbol rate, and the memory of the bias
 networks, the supply lead and the coils is not in it. The peak input that
-the signal needs is held to the rated +3 dBm by row evm_drive.
+the signal needs is held to the rated +3 dBm by row evm_drive. A model that
+cannot reach 4 dBm of average output is measured at its highest drive,
+where nearly every sample is clipped, so the row evm fails on a measured
+figure, and row evm_output holds the average output reached at 4 dBm.
 
 The figures of the model testbench in the sign-off run (section 5) are
 listed below. The small-signal gain and the transistors' OP1dB are
@@ -399,11 +419,11 @@ imaginary parts of c_k (ln G in nepers and radians) with a_max = 0.4465 V.
 
 The planted fault that types the power device's fingers at a quarter, in
 the schematic and the layout script alike, leaves the small-signal gain
-6.2 to 7.9 dB lower and the output 1 dB compression point between -1.0
-and +0.4 dBm. Its EVM in the same sign-off run is -16.5 dB at tt, -13.5 dB
-at slow_hot, -12.6 dB at slow_cold and -20.4 dB at fast_cold, so the row
+8.4 to 8.8 dB lower and the output 1 dB compression point between -1.4
+and 0.0 dBm. Its EVM in the same sign-off run is -15.4 dB at tt, -13.2 dB
+at slow_hot, -11.2 dB at slow_cold and -18.0 dB at fast_cold, so the row
 evm fails at every corner by a measured figure. At slow_hot and slow_cold
-the signal then needs peaks of +5.1 and +6.5 dBm, where the model holds
+the signal then needs peaks of +6.5 and +17.9 dBm, where the model holds
 its top step beyond the sweep.
 
 12. Open rows
@@ -412,7 +432,8 @@ its top step beyond the sweep.
 The rows below are not met and stand in ``signoff/pending``. Each was
 worked in several recorded attempts; the best figure and the reason are
 given. Figures are extracted, from the run of section 5, unless named
-otherwise.
+otherwise. pae_band, open until the band's shape was retuned, is met now
+with a thin margin; its analysis and attempts are in section 12.3.
 
 .. list-table::
    :header-rows: 1
@@ -421,20 +442,6 @@ otherwise.
    * - Row
      - Best figure
      - Reason and attempts
-   * - pae_band
-     - 29.0% at 2.1 GHz, 28.8% at 2.7 GHz (tt)
-     - The driver takes about 40 mW at the rated drive, because its drain
-       sits near 0.9 V and the rest of VDD is dropped in its supply
-       mirror, and its class-A current is set by the slow corners' output.
-       Its RF output burns almost whole in the gate network, which holds
-       the power device stable. Every lever that lowers a loss at f0
-       lowers the damping below the band with it, and with the coil of Q
-       10 at every frequency (section 12.2) the design holds Rollett K at
-       1.04 and the gate conductance at 0.25 mS, so no lever is left
-       (section 12.3). A class-AB driver from an ideal held supply, as a
-       bound, stays below 30% at 2.7 GHz. The row is out of reach for the
-       plain resistive-feedback driver at the stability the coil bracket
-       asks for.
    * - load_z2, load_z3
      - abs(Z2) 22.9 ohm, abs(Z3) 31.7 ohm (fast_cold, 2.1 GHz)
      - The 2f0 low region of the 2.7 GHz carrier (5.4 GHz) and the 3f0 high
@@ -451,14 +458,14 @@ otherwise.
        row at fast_cold, 2.1 GHz. The carrier shows that within this reach
        the harmonic loads hardly move PAE or the drain peak. Closing both
        needs resonances that depend less on the MIMs, or coils of higher
-       Q. Both rows carry these records as out_of_reach in
-       signoff/ccf_pa.toml.
+       Q. Both rows name these records (doc/attempts and the coil law
+       bracket) as out_of_reach in signoff/ccf_pa.toml.
 
 Two budgets of the plan are exceeded by the present design, each to buy
-output at the slow corners. The power stage idles at 10.3 mA at tt (6.8 to
-11.4 mA over the corners) where the plan gave 3 to 6 mA, and the driver and
-bias draw 22 mA at tt (40 mW at the rated drive) where the plan gave 20 mW.
-The total stays within 110 mW at tt (102.8 mW at 2.25 GHz).
+output at the slow corners. The power stage idles at 10.1 mA at tt (6.8 to
+11.2 mA over the corners) where the plan gave 3 to 6 mA, and the driver and
+bias draw 20 mA at tt (36 mW at the rated drive) where the plan gave 20 mW.
+The total stays within 110 mW at tt (98.0 mW at 2.25 GHz).
 
 12.1 Driver and gate network
 ----------------------------
@@ -576,27 +583,146 @@ generated model, and the stability of each law are listed below.
 .. include:: coil_bracket.rst
 
 Rollett K, abs(Delta) and the gate conductance hold with every law at
-every corner. The flat-Q coil gives the least K (1.04 at slow_cold) and
-the least gate conductance (0.25 mS at fast_cold), because it loses less
-than the skin-effect coil below the band, where they are set. The worse
-figure of every other row comes from one of the two other laws: PAE in the
-band falls to 27.9% with the flat-Q coil and 27.5% with the flat-L coil,
-psat to 13.77 dBm and abs(Z3) to 27.2 ohm, and abs(Z2) is missed with
-every law. The flat-L coil's carrier figures read low by about 0.14 dB and
-0.8 points of PAE, because its sub-megahertz section has not settled in
-the carrier's run (design failures, entry 36). Every locked row still holds
-with each law except those already open.
+every corner, on the gate fixture with its own VG network (section 10).
+The flat-Q coil gives the least K (1.058 at slow_cold) and the least gate
+conductance (0.72 mS at fast_cold), because it loses less than the
+skin-effect coil below the band, where they are set. The worse figure of
+every other row comes from one of the two other laws. PAE in the band
+falls to 29.3% with the flat-Q coil and 28.9% with the flat-L coil, so
+pae_band holds with the design's skin-effect coil only, and that case
+stands in ``signoff/pending``. psat falls to
+13.65 dBm, the driver's peak Vds rises to 2.18 V and abs(gamma) to 0.203
+(flat-L coil, within the 0.25 of every corner), abs(Z3) falls to 26.3 ohm,
+and abs(Z2) is missed with every law. The flat-L coil's carrier figures
+read low by about 0.14 dB and 0.8 points of PAE, because its sub-megahertz
+section has not settled in the carrier's run (design failures, entry 36).
+Every locked row except pae_band holds with each law, besides those
+already open.
 
 12.3 Attempts on the extracted core
 -----------------------------------
 
-The attempts at pae_band on the drawn core are listed below. Each was run
+The band's two edges failed for different reasons. At 2.7 GHz the drain
+load stayed near the centre's (40.6 - j4.6 ohm against 41.6 ohm at
+2.4 GHz) and the gate swing fell to 1.00 V, so the drive set the fall. At
+2.1 GHz the gate was overdriven (1.34 V, down to -0.27 V) while the load's
+real part rose to 44.9 ohm. The attempts below changed the band's shape
+instead of a loss. Candidates were first run at tt at the band edges by
+``scripts/band_search.py`` (52 candidates, doc/band_search.txt), single
+changes and combinations of the interstage, the match, Ld, the supply
+bypass and the driver reference. The best were then run in full by
+``scripts/variant_runs.py`` as patches of commit 6e28809 (kept in
+doc/attempts): the carrier at 2.1, 2.4 and 2.7 GHz (tt), at 2.4 GHz
+(slow_hot, slow_cold) and across the band at fast_cold at 0 and +3 dBm,
+and the stability testbench at every corner with each coil law on the
+repaired gate fixture (section 10). Every attempt has the enlarged bias
+core of section 9, the interstage series C at 7.2 pF, the match's series
+coil at 0.7 nH and its series C at 1.5 pF. The driver column is the
+highest peak Vds over every run, here at tt and 2.1 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 8 8 9 8 13
+
+   * - Attempt
+     - PAE 2.1 GHz (%)
+     - PAE 2.7 GHz (%)
+     - slow_hot (dBm)
+     - slow_cold (dBm)
+     - driver (V)
+     - K
+     - G (mS)
+     - Result
+   * - band_a1: Ld 2.6 nH, 60 pF bypass, shunt 0.34 pF, output coil
+       2.16 nH, 165 uA reference
+     - 31.0
+     - 30.0
+     - 13.85
+     - 14.03
+     - 2.16
+     - 1.009
+     - 0.65
+     - K margin 0.009
+   * - band_a2: band_a1 with the gate coil at 2.25 nH
+     - 30.6
+     - 30.3
+     - 13.85
+     - 14.02
+     - 2.11
+     - 0.984
+     - 0.65
+     - K below 1 at 1.78 GHz
+   * - band_a3: Ld 2.5 nH, 50 pF bypass, shunt 0.28 pF, output coil
+       2.16 nH, 165 uA reference
+     - 30.35
+     - 30.25
+     - 13.81
+     - 14.06
+     - 2.20
+     - 1.062
+     - 0.77
+     - driver at its 2.2 V row
+   * - band_a4: band_a3 with a 160 uA reference
+     - 30.40
+     - 30.20
+     - 13.76
+     - 13.97
+     - 2.16
+     - 1.059
+     - 0.77
+     - abs(gamma) 0.204 at tt
+   * - kept: band_a4 with the output coil at 2.05 nH
+     - 30.46
+     - 30.20
+     - 13.78
+     - 13.97
+     - 2.16
+     - 1.058
+     - 0.72
+     - pae_band met
+
+K and G are the least Rollett K and gate conductance over every corner and
+coil law, both set by the coil of Q 10 at every frequency (K at slow_cold
+near 1.78 GHz, G at fast_cold near 1.4 GHz). What the runs show is listed
+below.
+
+- A larger interstage series C passes more of the driver's swing to the
+  gate at the upper edge. From 5.4 to 7.2 pF it raised PAE at both edges
+  by 0.2 point (band search, run 3).
+- The match's series C (1.2 to 1.5 pF), a shorter output coil (2.38 to
+  2.05 nH) and a larger Ld (2.4 to 2.5 nH) together moved the load's real
+  part at 2.1 GHz from 44.9 to 42.6 ohm, about that at 2.7 GHz
+  (42.5 ohm). With the lower driver current the gate swing at 2.1 GHz fell
+  from 1.34 to 1.24 V. Ld is bounded by Rollett K: each 0.1 nH more costs
+  about 0.03 of K at slow_cold with the flat-Q coil, and band_a2 shows the
+  same for a shorter gate coil.
+- A smaller supply bypass (60 to 50 pF) buys back the K that the larger Ld
+  spent, at about 0.2 point of PAE at 2.1 GHz.
+- The driver's reference was lowered from 180 to 160 uA, 11% less driver
+  current at every corner and 4.4 mW less at tt. From band_a3 to band_a4
+  (165 to 160 uA) the driver's peak Vds fell from 2.20 to 2.16 V at
+  0.05 dB of output at slow_hot.
+- At 2.7 GHz the gain came from the load (40.6 - j4.6 to 42.5 - j3.3 ohm)
+  and from 6.2 mW less DC power, not from more gate swing, which fell to
+  0.97 V with the driver's current. Every lever that raised the gate swing
+  at 2.7 GHz further (a shorter gate coil or driver feed coil) cost K
+  below 1 with the flat-Q coil, or drove the driver past 2.2 V at 2.1 GHz.
+- The output coil at 2.05 nH holds abs(gamma) at 2.1 GHz, tt, within 0.2
+  (0.181, against 0.204 with band_a4).
+
+The kept design meets pae_band at tt by 0.46 and 0.20 point at the band
+edges. That margin is taken on the capacitance-only extraction. It does not
+cover the drawn buses' and gate resistance, with which PAE at the edges is
+29.4% and 29.1% (section 13), and that case stands in ``signoff/pending``.
+
+The earlier attempts at pae_band on the drawn core, which lowered a loss
+before the band's shape was retuned, are listed below. Each was run
 by ``scripts/variant_runs.py`` as a patch on a copy of the tree (the
 patches of the full runs are kept in ``doc/attempts``): the
 carrier at 2.1, 2.4 and 2.7 GHz (tt), at 2.4 GHz (slow_hot, slow_cold) and
 across the band at fast_cold at 0 and +3 dBm, and the stability testbench
 at every corner with each coil law of section 12.2. The first four rows
-start from commit 452ef8c with its old power stage, and the kept design is
+start from commit 452ef8c with its old power stage, and the last is
 commit 6d5e7c8; the driver of the
 class-AB row is simulated from its schematic, because its cell is not
 redrawn. The driver column is the highest peak Vds at fast_cold, and K
@@ -654,8 +780,8 @@ coil law.
      - 1.17
      - 0.61
      - PAE falls
-   * - kept: gate clear of the drain, driver mirrors at 0.5 um with a
-       180 uA reference, 60 pF supply bypass
+   * - commit 6d5e7c8: gate clear of the drain, driver mirrors at 0.5 um
+       with a 180 uA reference, 60 pF supply bypass
      - 29.0
      - 28.8
      - 13.90
@@ -663,7 +789,7 @@ coil law.
      - 2.12
      - 1.04
      - 0.25
-     - kept, pae_band open
+     - pae_band open; G on the fixture with an ideal VG
 
 The class-AB bound's stability figures are those of its behavioural
 amplifier (design failures, entry 35), so only its PAE and output stand.
@@ -693,8 +819,9 @@ parts below the band, where the loop through the power device's
 gate-drain capacitance and the driver's drain resonance sets Rollett K
 (1.7 to 1.9 GHz, slow_cold) and the gate conductance (1.5 GHz,
 fast_cold). With the coil of Q 10 at every frequency, which loses less
-there than the skin-effect coil, the design holds K at 1.04 and the gate
-conductance at 0.25 mS, so no lever is left. The class-AB bound, which
+there than the skin-effect coil, commit 6d5e7c8 held K at 1.04 and the
+gate conductance at 0.25 mS, so the loss levers were spent there. The
+band's shape, above, moved the edges instead. The class-AB bound, which
 removes the driver's class-A current at the same stability, stays below
 30% at 2.7 GHz on the driver's schematic and loses about a point more on
 its drawn cell. The current-reuse stage below is not the driver that the
@@ -724,11 +851,14 @@ level and the gate swing.
 
 .. include:: losses.rst
 
-The driver's supply mirror drops 18 to 21 mW and the driver device takes
-6 to 9 mW, and the gate bias resistor, the stopper and the gate coil take
-9 to 11 mW of the driver's output (schematic run). The tree of that run
-differed from its commit in documents only. In the output network the drain
-feed Ld loses most, because it carries the tank's f0 current.
+The driver's supply mirror drops 16 to 18 mW and the driver device takes
+5 to 7 mW, and the gate bias resistor, the stopper and the gate coil take
+8 to 10 mW of the driver's output (schematic run). The gate coil's share
+falls from 3.3 mW at 2.1 GHz to 1.8 mW at 2.7 GHz, because the retuned
+band overdrives the gate less at the lower edge. The tree of that run
+differed from its commit in comments and documents only. In the output
+network the drain feed Ld loses most, because it carries the tank's f0
+current.
 
 12.5 Driver current over corners and crossings
 ----------------------------------------------
@@ -740,26 +870,27 @@ section 5) and the crossings (section 14).
 =====================  =======  =======  =====  ==========  ============  ===========
 Corner or crossing     Process  VDD (V)  T (C)  Res, cap    Current (mA)  Peak Vds (V)
 =====================  =======  =======  =====  ==========  ============  ===========
-slow_cold              ss       1.62     -40    high        13.7          1.66
-ff_cold_passives_high  ff       1.98     -40    high        16.2          1.72
-ss_cold_high_supply    ss       1.98     -40    high        16.7          1.90
-slow_hot               ss       1.62     85     high        18.8          2.05
-tt                     tt       1.80     27     typical     21.8          2.16
-ss_hot_passives_low    ss       1.62     85     low         22.9          2.19
-fast_cold              ff       1.98     -40    low         23.2          2.11
-ff_hot_low_supply      ff       1.62     85     low         24.1          2.12
-ff_hot_high_supply     ff       1.98     85     low         32.1          2.31
+slow_cold              ss       1.62     -40    high        12.5          1.71
+ss_cold_high_supply    ss       1.98     -40    high        15.0          1.85
+ff_cold_passives_high  ff       1.98     -40    high        15.1          1.70
+slow_hot               ss       1.62     85     high        17.3          2.10
+tt                     tt       1.80     27     typical     19.4          2.16
+fast_cold              ff       1.98     -40    low         20.4          2.08
+ss_hot_passives_low    ss       1.62     85     low         20.8          2.18
+ff_hot_low_supply      ff       1.62     85     low         22.2          2.09
+ff_hot_high_supply     ff       1.98     85     low         27.9          2.26
 =====================  =======  =======  =====  ==========  ============  ===========
 
 The current is taken at 2.4 GHz and 0 dBm; the peak Vds of the four
 corners is the highest over 2.1 to 2.7 GHz and, at fast_cold, +3 dBm.
 
 The mirrors at 0.5 um narrowed the spread from 12.2 to 25.2 mA (slow_cold
-to fast_cold, minimum-length mirrors, commit 452ef8c) to 13.7 to 23.2 mA.
-What is left is the bias core's PTAT current and the resistor corners,
-which the locked corners tie to the process corners. slow_hot needs its
-share for its output, so the reference was trimmed from 200 to 180 uA
-only to keep tt at its former current.
+to fast_cold, minimum-length mirrors, commit 452ef8c) to 13.7 to 23.2 mA
+(commit 6d5e7c8). The 160 uA reference of the retuned band (section 12.3)
+took every corner down by about 11%, to 12.5 to 20.4 mA. What is left is
+the bias core's PTAT current and the resistor corners, which the locked
+corners tie to the process corners. The enlarged bias core of section 9
+keeps the slow corners' currents and lowers the fast ones slightly.
 
 13. Drawn core
 ==============
@@ -820,26 +951,38 @@ driver supply (VDRV)                    0.16       farthest strip to the port
 
 The driver's two figures are for one end strip carrying the whole current;
 with the current spread evenly over the strips, the farthest strip sees
-0.09 and 0.10 ohm (3.7 mV at 40 mA). The carrier testbench was run once at
-slow_hot and 2.4 GHz on the extracted core with the power stage's drain
-bus, source bus and gate resistance added (``make bus-run``, outside CI).
-Its record is below.
+0.09 and 0.10 ohm (3.7 mV at 40 mA). The carrier testbench was run at
+slow_hot and 2.4 GHz, and at tt at the band edges, on the extracted core
+with the power stage's drain bus, source bus and gate resistance added
+(``make bus-run``, outside CI). Their records are below.
 
 .. literalinclude:: bus_resistance.txt
 
+.. literalinclude:: bus_resistance_edges.txt
+
+The output at slow_hot falls by 0.22 dB to 13.56 dBm, above the 13.5 dBm
+that finding R8 of the design review holds. PAE at the band edges falls by
+1.0 and 1.15 points to 29.4% and 29.1%, below the 30% of row pae_band,
+which is met only on the capacitance-only extraction that signoff
+simulates. The 2.12 ohm of drawn gate is in no extracted figure, because
+the extraction sees no resistance, and the stopper was lowered by that
+amount on the strength of the layout script's figure.
+Measuring these resistances from the drawn cell is finding R19 of the
+design review, not built yet, and the case stands in ``signoff/pending``.
 14. Crossings
 =============
 
 Each block's shortest testbench was run once at the crossings that the
 specification's ranges allow, with the extracted core (``make crossings``,
 signoff/crossings/crossings.toml, outside CI). Every block works at every
-crossing. The output is at least 13.95 dBm at the hot corners with the low
-supplies, the start-up takes at most 114 ns, Rollett K is at least 1.17
-and the gate conductance at least 1.19 mS. The driver's peak Vds reaches
-2.31 V at ff, 85 C, 1.98 and 2.3 V, above the 2.2 V row, where the bias
-core's PTAT current puts 32 mA in the driver; that case is listed in
-``signoff/pending``. At ss, 85 C with the passives low it is 2.19 V. The
-ff, 85 C cases are kept as the row startup_hot_fast.
+crossing. The output is at least 13.97 dBm at the hot corners with the low
+supplies, the start-up takes at most 114 ns, Rollett K is at least 1.22
+and the gate conductance at least 1.34 mS. The driver's peak Vds reaches
+2.26 V at ff, 85 C, 1.98 and 2.3 V (2.31 V before the 160 uA reference),
+above the 2.2 V row, where the bias core's PTAT current puts 28 mA in the
+driver; that case is listed in ``signoff/pending``. At ss, 85 C with the
+passives low it is 2.18 V. The ff, 85 C cases are kept as the row
+startup_hot_fast.
 
 .. include:: crossings.rst
 
@@ -857,8 +1000,9 @@ and why.
   about 30 GHz to 2.4 GHz, a factor of 12.5, so the product of each
   resonator's L and C grows about 156 times. The drain capacitance does
   not scale with it: the thick-oxide device of the needed width has
-  0.53 to 0.65 pF of extracted Cds, so Ld comes to 2.4 nH (1.9 nH from
-  Ld = 1/(4 w0^2 Cds) alone, the rest set by network sweeps), and
+  0.53 to 0.65 pF of extracted Cds, so Ld comes to 2.5 nH (1.9 nH from
+  Ld = 1/(4 w0^2 Cds) alone, the rest set by network sweeps and the
+  band's shape), and
   L2 = 1.85 nH with C2 = 0.59 pF (m = C2/Cds = 1.02 at tt) forms the 2f0
   series resonance. Ld is tuned on the extracted Cds of the drawn power
   stage, because with the schematic's 0.43 pF the 2f0 resonance would
@@ -909,7 +1053,7 @@ carrier          whole PA at one carrier frequency and the rated drive, 50 ohm
 network          AC loads of the output network at f0, 2f0, 3f0 with the
                  device's Cds
 stability        S-parameters 0.1 to 8 GHz at quiescent bias; power-stage gate
-                 admittance on a copy of the power stage
+                 admittance on a copy of the power stage with its own bias
 startup          EN step from sleep (1.1 us after the edge), and 1 us and
                  100 us supply ramps with EN high
 coil             Q of the coil model at f0, 2f0 and 3f0, and its DC resistance
@@ -923,27 +1067,19 @@ model            a command (benches/model.py): AC gain and a stepped-amplitude
 
 The figures of sections 5 and 7 to 11, the open rows' best figures in
 section 12 and the driver currents of section 12.5 come from the sign-off
-run ``signoff run signoff/ccf_pa.toml`` on commit 6d5e7c8 of 2026-12-21,
-and those of section 13 from ``signoff run signoff/power_stage.toml`` and
-``signoff run signoff/driver.toml`` on the same commit (SIGNOFF PASS each).
-That run of the amplifier's configuration ended SIGNOFF FAIL only because
-two rows of the pending list (driver_vds and driver_vds_overdrive) had
-nothing left failing under them; they were removed, and every planted
-fault was caught. CI's own script, ``.ci/run``, on a clean clone of
-commit 3654d91 with an empty HOME, gave the same spec/table.md (SIGNOFF
-OPEN for the amplifier with every failure on the pending list, SIGNOFF
-PASS for both drawn cells, every planted fault caught). With the
-installs, the tests, the layout and the planted faults it took 21 min
-31 s of wall time (144 min of CPU) on 8 cores with no other job on the
-machine, above the 20 min aimed for (12 min 9 s and 80 min of CPU on
-commit 1c7aaef, on another build machine). The design is not the cause:
-on this machine the startup testbench at tt (five runs) took 858 s of CPU
-on commit 3654d91, 830 s with the driver and bias of commit 452ef8c and
-904 s with the 40 pF bypass, and the carrier at 2.4 GHz 122 s and 111 s. The loss table (section 12.4), the coil law
-bracket (section 12.2), the crossings (section 14), the buses' resistance
-run (section 13) and the typical curves (section 6) were made by their
-make targets on commit 6d5e7c8, whose circuits and layout are those of
-the final commit. The attempts of section 12.3 name their own commits.
+run ``signoff run signoff/ccf_pa.toml`` on commit 6e28809 of 2026-12-21,
+whose tree differed from the commit in comments and documents only, and
+those of section 13 from ``signoff run signoff/power_stage.toml`` and
+``signoff run signoff/driver.toml`` in the same run (SIGNOFF PASS each).
+The amplifier's configuration ended SIGNOFF OPEN with every failure on the
+pending list, and every planted fault was caught. ``make signoff`` took
+25 min 34 s of wall time and 173 min of CPU on 8 cores. The carrier at tt
+and 2.4 GHz took 114 s of CPU on this design and 119 s on commit 290d2a7,
+run side by side, so the design is not slower than before. The loss table
+(section 12.4), the coil law bracket (section 12.2), the crossings
+(section 14), the buses' resistance runs (section 13) and the typical
+curves (section 6) were made by their make targets on the same tree. The
+attempts of section 12.3 name their own commits.
 
 The CPU time of one run of each step at tt, measured by ``make cpu`` on
 commit 5e964e4 while other runs loaded the machine, is listed below (a
@@ -973,8 +1109,9 @@ planted start-up fault and the planted quarter-finger fault of the power
 device, DRC, LVS and extraction of both drawn cells with the planted layout
 fault, and the pytest tests of the measurement code and the model. Outside
 CI, recorded with their make targets: the crossings (section 14), the coil
-law bracket (section 12.2), the loss table (section 12.4), the attempt
-runs (section 12.3), the carrier with the buses' resistance (section 13),
+law bracket (section 12.2), the loss table (section 12.4), the band
+search and the attempt runs (section 12.3), the carrier with the buses'
+resistance (section 13),
 the typical curves (section 6) and the CPU table (section 16). What was not run is listed at the end of section 5. The design
 failures met on the way, with their causes and fixes, are in the document
-ccf_pa design failures, entries 1 to 37.
+ccf_pa design failures, entries 1 to 40.

@@ -5,11 +5,11 @@ ccf_pa design review findings
 The plan was reviewed before any circuit existed, by hand calculation
 from the requirements and the plan alone. A second reading of the plan
 added two cases (R1 and R2), a review of the first circuit added R3 to
-R13, and a review of the drawn core added R14 to R21. R14, R15, R18 and
-R21 are entered below. R16, R17, R19 and R20 (the enable and disable edges
-with the carrier applied, the drawn gate's and buses' resistance measured
-from the layout, and the time of CI) are not built yet and are not listed
-here. Each finding is kept below with its failing case, its severity, the
+R13, a review of the drawn core added R14 to R21, and a review of the band
+edges added R22 to R24. R14, R15, R18, R21 and R22 to R24 are entered
+below. R16, R17, R19 and R20 (the enable and disable edges with the
+carrier applied, the drawn gate's and buses' resistance measured from the
+layout, and the time of CI) are not built yet and are not listed here. Each finding is kept below with its failing case, its severity, the
 fix taken and the test or run that covers it. Results are from the
 sign-off run named in the datasheet, section 16, with the power stage and
 driver simulated from their extracted layout and every other block from
@@ -38,7 +38,7 @@ The findings and their state are listed below.
        swing up to the gate; driver in class AB.
      - carrier rows driver_vds, driver_vgd (every corner, 2.1/2.4/2.7 GHz),
        gain and psat at slow_hot, pdc at tt.
-     - Met: driver_vgd worst 1.65 V (1.91 V at +3 dBm); driver_vds 2.16 V at tt and 2.11 V at fast_cold, +3 dBm; psat and gain at slow_hot 13.90; pdc 102.8 mW.
+     - Met: driver_vgd worst 1.75 V (1.98 V at +3 dBm); driver_vds 2.16 V at tt and 2.08 V at fast_cold, +3 dBm; psat and gain at slow_hot 13.78; pdc 98.0 mW.
    * - 2
      - Tank slope pushes gamma past the stress limit at the band edges
        (gamma about +0.34 and -0.32 behind a dispersion-free match).
@@ -48,7 +48,7 @@ The findings and their state are listed below.
        at every corner.
      - network rows load_gamma_tt and load_gamma (MIM corners ride on the
        process corners); carrier vds_peak at 2.1 and 2.7 GHz.
-     - Met: abs(gamma) at most 0.147 at tt and 0.218 at every corner; vds_peak 4.55 V.
+     - Met: abs(gamma) at most 0.181 at tt and 0.199 at every corner; vds_peak 4.48 V.
    * - 3
      - A shunt capacitor at the drain shorts 3f0, so no third-harmonic
        voltage forms.
@@ -56,7 +56,7 @@ The findings and their state are listed below.
      - First match element from the drain is a series coil; the network
        is designed as the real shunt network.
      - network row load_z3; carrier prints vd3_v beside vd1_v.
-     - Open: abs(Z3) down to 31.7 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 12).
+     - Open: abs(Z3) down to 30.1 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 12).
    * - 4
      - DC budget and slow-corner margin do not add up; buses sized for
        100 mA.
@@ -64,7 +64,7 @@ The findings and their state are listed below.
      - Budget recomputed; buses for 150 mA peak and 50 mA DC.
      - carrier rows pdc (tt, band), psat and gain (every corner),
        pa_current_peak and pa_current_dc.
-     - Met: pdc 102.8 mW at tt; psat and gain 14.16 at slow_cold and 13.90 at slow_hot; peak 93.2 mA and DC 31.9 mA.
+     - Met: pdc 98.0 mW at tt; psat and gain 13.97 at slow_cold and 13.78 at slow_hot; peak 97.5 mA and DC 32.5 mA.
    * - 5
      - The start-up figure cannot see a bias that never starts.
      - high
@@ -73,7 +73,7 @@ The findings and their state are listed below.
        of 1 and 100 us.
      - planted fault startup_open; rows startup, startup_mismatch,
        powerup_fast, powerup_slow; unit tests on synthetic traces.
-     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 143 ns; power-up at most 0.23 ns; unit tests pass.
+     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 176 ns; power-up at most 33 ns; unit tests pass.
    * - 6
      - Rollett K cannot prove the gate loop stable: the gate admittance
        has a negative real part.
@@ -82,7 +82,7 @@ The findings and their state are listed below.
        printed to show no oscillation.
      - stability rows k_factor, delta, gate_conductance; startup row
        idle_output.
-     - Met: K at least 1.20, abs(Delta) at most 0.87, gate conductance at least 0.62 mS, idle output at the floor.
+     - Met: K at least 1.24, abs(Delta) at most 0.87, gate conductance at least 1.05 mS (fixture of R23), idle output at the floor.
    * - 7
      - Gamma measured at the terminal plane reads +0.37 where the design
        has 0; a probe on a device name fails on an extracted netlist.
@@ -181,9 +181,9 @@ The findings and their state are listed below.
        current, with no upper bound; the hot fast case is a row.
      - rows startup, startup_mismatch, startup_hot_fast, powerup rows;
        planted fault startup_open; unit tests.
-     - Met: on_ns at most 143 ns (151 ns in mismatch), 94 to 106 ns at ff,
+     - Met: on_ns at most 176 ns (184 ns in mismatch), 53 to 86 ns at ff,
        85 C; the fault reads 1100 ns, the run length, from a measured core
-       voltage of 0.02 mV.
+       voltage of at most 0.002 mV.
    * - R8
      - psat at slow_hot had 0.21 dB of margin, and extraction sees no wire
        resistance.
@@ -192,8 +192,8 @@ The findings and their state are listed below.
        of at most 0.1 ohm computed by the layout script; one carrier run
        with the buses' and gate's resistance added.
      - carrier psat at every corner; make crossings; make bus-run.
-     - Met: 13.90 dBm at slow_hot extracted, 13.67 dBm with 0.095 ohm in
-       each bus and 2.12 ohm of gate; 13.95 and 14.05 dBm at the hot
+     - Met: 13.78 dBm at slow_hot extracted, 13.56 dBm with 0.095 ohm in
+       each bus and 2.12 ohm of gate; 13.97 and 14.01 dBm at the hot
        crossings with the low supply. slow_hot is the lowest corner.
    * - R9
      - The driver took 36 mW and peaked at 1.93 to 2.02 V at tt;
@@ -204,22 +204,23 @@ The findings and their state are listed below.
        pfet supply and a flatter interstage.
      - carrier at 2.1/2.4/2.7 GHz, tt and fast_cold, 0 and +3 dBm;
        stability testbench.
-     - Partly met: before drawing pae_band 29.8% and 32.3% at the edges;
-       extracted 29.0% and 28.8% (pending). Driver peak 2.16 V at tt and
-       2.11 V at fast_cold (met since R14); pdc 98 to 103 mW (was 96).
+     - Met since R22: before drawing pae_band 29.8% and 32.3% at the
+       edges; extracted 30.46% and 30.20% after the band's shape was
+       retuned. Driver peak 2.16 V at tt and 2.08 V at fast_cold; pdc 92 to
+       98 mW (was 96).
    * - R10
      - Without the coil models' DC drops the power device peaks near
        4.8 V at fast_cold.
      - high
      - Held to the 4.8 V budget at fast_cold, 0 and +3 dBm.
      - carrier rows vds_peak and vds_peak_overdrive.
-     - Met: 4.55 V at 2.1 GHz, 0 dBm, and 4.54 V at +3 dBm (extracted).
+     - Met: 4.48 V at 2.4 GHz, 0 dBm, and 4.48 V at +3 dBm (extracted).
    * - R11
      - 110 fF more drain capacitance moves gamma at 2.7 GHz by -0.09.
      - high
      - Ld and the gate coil retuned on the extracted cells.
      - network rows at every corner; carrier at every corner.
-     - Met: abs(gamma) at most 0.147 at tt and 0.218 at every corner
+     - Met: abs(gamma) at most 0.181 at tt and 0.199 at every corner
        (0.262 before the retune).
    * - R12
      - The power device's gate resistance is in neither the model nor a
@@ -253,10 +254,11 @@ The findings and their state are listed below.
        and driver_vds_overdrive; crossings.
      - Met at the four corners: driver current 13.7 / 18.8 /
        21.8 / 23.2 mA at slow_cold / slow_hot / tt / fast_cold (12.2 /
-       19.2 / 21.6 / 25.2 mA before); driver peak Vds 2.16 V (tt) and
-       2.11 V (fast_cold, +3 dBm), rows driver_vds and
-       driver_vds_overdrive met; psat at slow_cold 14.16 dBm (13.51 dBm
-       before). Open at ff, 85 C, 1.98 V: 32.1 mA and 2.31 V, where the
+       19.2 / 21.6 / 25.2 mA before), and 12.5 / 17.3 / 19.4 / 20.4 mA
+       with the 160 uA reference of R22; driver peak Vds 2.16 V (tt) and
+       2.08 V (fast_cold, +3 dBm), rows driver_vds and
+       driver_vds_overdrive met; psat at slow_cold 13.97 dBm (13.51 dBm
+       before R14). Open at ff, 85 C, 1.98 V: 27.9 mA and 2.26 V, where the
        core's PTAT current is highest (crossings, pending).
    * - R15
      - The gate network burns the driver's output (7.1 to 11.4 mW at tt),
@@ -274,9 +276,9 @@ The findings and their state are listed below.
        slow_cold and fast_cold.
      - Partly met: gate conductance at fast_cold 0.62 mS with the
        design's coil and 0.25 mS with the flat-Q coil (0.40 and 0.003 mS
-       before); PAE at the band edges 29.0% and 28.8% (28.5% and 28.2%
-       before); pae_band open with its attempts and loss table (datasheet,
-       sections 12.3 and 12.4).
+       before) on the fixture with an ideal VG; PAE at the band edges
+       29.0% and 28.8% (28.5% and 28.2% before). The loss levers were
+       spent there; pae_band was met by the band's shape (R22).
    * - R18
      - The coil ladder's inductance is 1.548 times its 2.4 GHz value at
        0.1 GHz, the square-root law itself; a flat-inductance coil exists
@@ -287,11 +289,14 @@ The findings and their state are listed below.
        against 2.4 GHz.
      - make bracket (network, carrier, stability and coil at every corner
        with each law); coil testbench in CI.
-     - Met: with every law at every corner K is at least 1.04,
-       abs(Delta) at most 0.87 and the gate conductance at least 0.25 mS;
+     - Met: with every law at every corner K is at least 1.058,
+       abs(Delta) at most 0.87 and the gate conductance at least 0.72 mS
+       (fixture of R23);
        inductance at 0.1 / 2.4 / 7.2 GHz 1.548 / 1 / 0.953 (skin effect),
        1.217 / 1 / 0.924 (Q 10) and 1.023 / 1 / 1.000 (flat L); the worse
-       figure of every row is in the datasheet, section 12.2.
+       figure of every row is in the datasheet, section 12.2. pae_band
+       holds with the skin-effect coil only (29.3% with the flat-Q coil,
+       28.9% with the flat-L coil).
    * - R21
      - A second loop in the bias or a regulated driver supply would be
        started by nothing that a row reads.
@@ -302,6 +307,67 @@ The findings and their state are listed below.
        amplifier, and was not built.
      - startup testbench (rows startup, startup_mismatch,
        startup_hot_fast).
-     - Not applicable while no loop is added: start-up 143 ns at slow_cold, 151 ns over ten mismatch
-       samples and 94 to 106 ns at the hot fast crossings; the planted
-       start-up fault is caught.
+     - Not applicable while no loop is added: start-up 176 ns at
+       slow_cold, 184 ns over ten mismatch samples and 53 to 86 ns at the
+       hot fast crossings; the planted start-up fault is caught. The
+       enlarged core of R24 is started by the same kick, whose sense
+       device grew with it (design failures, entry 39).
+   * - R22
+     - pae_band 29.0% at 2.1 GHz and 28.8% at 2.7 GHz (tt), 31.9% at
+       2.4 GHz. At 2.7 GHz the gate swing fell to 1.00 V with the drain
+       load near the centre's; at 2.1 GHz the gate was overdriven and the
+       load's real part rose to 44.9 ohm (41.6 ohm at 2.4 GHz).
+     - high
+     - Band shape retuned on the extracted core: interstage series C 3.6
+       to 7.2 pF; Ld 2.4 to 2.5 nH; match 0.8 nH, 0.34 pF, 1.2 pF and
+       2.38 nH to 0.7 nH, 0.28 pF, 1.5 pF and 2.05 nH; supply bypass 60 to
+       50 pF to hold Rollett K; driver reference 180 to 160 uA. Found by
+       single and combined changes at the band edges
+       (scripts/band_search.py, 52 candidates) and four full attempts.
+     - row pae_band in CI; band search runs (doc/band_search.txt);
+       attempt runs by scripts/variant_runs.py at the four corners with
+       stability under every coil law (datasheet, section 12.3).
+     - Met: 30.46 / 32.37 / 32.90 / 31.99 / 30.20% at 2.1 / 2.25 / 2.4 /
+       2.55 / 2.7 GHz (tt, extracted). The drain load's real part is
+       42.6 ohm at 2.1 GHz and 42.5 ohm at 2.7 GHz, the gate swing at
+       2.1 GHz fell to 1.24 V, and DC power at the edges fell by 4.3 and
+       6.2 mW. With every coil law at every corner K is at least 1.058 and
+       the gate conductance at least 0.72 mS; psat 13.78 dBm at slow_hot;
+       driver peak Vds 2.16 V; power device 4.48 V at fast_cold. The
+       margin is 0.2 point at 2.7 GHz: with the drawn buses' and gate
+       resistance added (make bus-run) the edges read 29.4% and 29.1%,
+       a case left open in signoff/pending until R19.
+   * - R23
+     - The stability testbench's gate fixture returned the gate bias
+       resistor to an ideal source, so VG was an AC ground; in the
+       amplifier VG carries its 2.5 pF bypass beside the replica.
+     - high
+     - The fixture has a bias instance of its own, so Rg returns into the
+       same VG network (bypass, mirror output, replica); its gate is
+       driven against a copy of the amplifier's VG, which sets the DC
+       level and has no AC during the gate sweep.
+     - stability testbench in CI (row gate_conductance); the same with
+       each coil law (make bracket and attempt runs).
+     - Met without a change to VG's network: on the design before the
+       retune the least gate conductance at fast_cold fell to 0.457 /
+       0.078 / 1.085 mS (skin effect / flat Q / flat L) from 0.622 /
+       0.246 / 1.253 mS; on the retuned design, whose output network the
+       fixture carries too, it is 1.048 / 0.716 / 1.571 mS.
+   * - R24
+     - The driver's peak Vds over the ten mismatch samples at tt, 2.4 GHz
+       reached 2.240 V (23.3 mA in the driver) against the 2.2 V row,
+       which had no samples.
+     - medium
+     - Row driver_vds_mismatch over ten samples. Operating points of 30
+       seeds, with the mismatch of one group of devices removed at a time,
+       showed no dominant group: the bias core's resistor and nfets, its
+       pfet mirror and the driver's own mirror each move the driver's
+       current by a few percent. The core's nfets and resistor were made
+       four and 15 times larger (xmsd scaled with them), and the driver
+       reference was lowered for R22.
+     - row driver_vds_mismatch in CI (carrier at tt, 2.4 GHz, ten
+       samples).
+     - Met: 2.076 to 2.153 V over the ten samples (2.102 V without
+       mismatch). The worst sample's driver current is 4.5% above its
+       nominal (20.24 against 19.37 mA), against 7.0% before (23.28
+       against 21.75 mA).

@@ -384,3 +384,16 @@ after start-up. It then set the core current instead of the resistor, so
 the currents moved by 0.2% when the resistor was changed by 15%. xmsd was
 scaled with the core (2 to 8 units), the kick node now falls to 30 mV at
 tt, and the currents follow the resistor again.
+
+40. Quarter-finger fault voided by the model testbench
+------------------------------------------------------
+
+On the retuned design with a 2.16 nH output coil, the power device with a
+quarter of its fingers saturated at 3.987 dBm of average output for the
+64-QAM signal at slow_cold. The EVM routine stopped with an error where
+the asked 4 dBm could not be reached, the model testbench exited with an
+error, and the fault run counted an error as not caught. An amplifier
+that cannot give the asked output fails the EVM row by a measured figure,
+so the routine now measures the EVM at its highest drive, where nearly
+every sample is clipped, and prints the average output it reached
+(evm_pout_avg_dbm), which the row evm_output holds at 4 dBm.

@@ -12,9 +12,10 @@ The laws are the skin-effect coil of the design, a coil whose Q is held at
 inductance and flat loss (coil_ladder.py --flat-l). Each runs in its own
 copy of the tree, with its own generated circuits/coil.spice.
 
-usage: coil_bracket.py BUILD_FOLDER OUT.rst [--jobs N] [--corner NAME]...
+usage: coil_bracket.py BUILD_FOLDER OUT.rst [--jobs N] [--cores N] [--corner NAME]...
 
---jobs sets how many signoff sims run at once, each on one core. --corner
+--jobs sets how many signoff sims run at once, and --cores how many
+simulations each of them runs side by side (one core each). --corner
 passes that corner to every sim (repeat it for more) for a quick run. Note
 that one sim of the carrier testbench over every corner is 32 transient
 runs of about 100 s CPU each on the extracted core, and the bracket makes
@@ -64,8 +65,8 @@ def copy_tree(destination):
     shutil.copytree(gds, destination / "build" / "gds")
 
 
-def run_bench(tree, bench, out, corners):
-    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--samples", "0", "--out", str(out)]
+def run_bench(tree, bench, out, corners, cores):
+    command = ["signoff", "sim", CONFIG, bench, "-j", str(cores), "--samples", "0", "--out", str(out)]
     if corners:
         command += ["--corner", ",".join(corners)]
 
@@ -180,10 +181,11 @@ def main():
     parser.add_argument("build", type=Path)
     parser.add_argument("out_rst", type=Path)
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--cores", type=int, default=1)
     parser.add_argument("--corner", action="append", default=[])
     args = parser.parse_args()
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
+    if args.jobs < 1 or args.cores < 1:
+        parser.error("--jobs and --cores must be at least 1")
     build = args.build.resolve()
 
     # one tree for each law
@@ -200,7 +202,7 @@ def main():
         (runs / law).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         found = list(pool.map(lambda job: (job, run_bench(trees[job[0]], job[1], runs / job[0] / job[1],
-                                                          args.corner)), jobs))
+                                                          args.corner, args.cores)), jobs))
 
     result = {law: read_values([path for (name, _), path in found if name == law]) for law in LAWS}
     for law in LAWS:

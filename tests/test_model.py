@@ -369,6 +369,15 @@ def test_evm_input_faults():
 # EVM of the model at an average output power
 # ------------------------------------------------------------------------------
 
+def output_of_drive(model, pin_avg_dbm):
+    """Average output in dBm of the shaped signal at an average input, recomputed."""
+    symbols = qam64(SYMBOLS, 2024)
+    waveform = shape(symbols, SAMPLES_PER_SYMBOL, ROLL_OFF)
+    scale = math.sqrt(100 * 1e-3 * 10 ** (pin_avg_dbm / 10) / np.mean(np.abs(waveform) ** 2))
+    v = model(scale * waveform)
+    return 10 * math.log10(np.mean(np.abs(v) ** 2) / 100 / 1e-3)
+
+
 @pytest.mark.parametrize("pout_dbm", [-6.0, 4.0, 9.0])
 def test_evm_of_model_reaches_the_output_power(pout_dbm):
     model = exact_model(expanding)
@@ -377,14 +386,7 @@ def test_evm_of_model_reaches_the_output_power(pout_dbm):
           ", ".join(f"{name} {value:.3f}" for name, value in result.items()))
     assert result["pout_avg_dbm"] == pytest.approx(pout_dbm, abs=0.01)
 
-    # achieved output recomputed from the returned drive
-    symbols = qam64(SYMBOLS, 2024)
-    waveform = shape(symbols, SAMPLES_PER_SYMBOL, ROLL_OFF)
-    scale = math.sqrt(100 * 1e-3 * 10 ** (result["pin_avg_dbm"] / 10)
-                      / np.mean(np.abs(waveform) ** 2))
-    v = model(scale * waveform)
-    assert 10 * math.log10(np.mean(np.abs(v) ** 2) / 100 / 1e-3) == pytest.approx(
-        pout_dbm, abs=0.01)
+    assert output_of_drive(model, result["pin_avg_dbm"]) == pytest.approx(pout_dbm, abs=0.01)
 
 
 def test_evm_of_model_is_deterministic():
@@ -406,13 +408,7 @@ def test_unreachable_output_is_measured_at_the_top_drive():
     assert result["pin_avg_dbm"] > reachable["pin_avg_dbm"] + 20.0
     assert result["evm_db"] > -15.0
 
-    # achieved output recomputed from the returned drive
-    symbols = qam64(SYMBOLS, 2024)
-    waveform = shape(symbols, SAMPLES_PER_SYMBOL, ROLL_OFF)
-    scale = math.sqrt(100 * 1e-3 * 10 ** (result["pin_avg_dbm"] / 10)
-                      / np.mean(np.abs(waveform) ** 2))
-    v = model(scale * waveform)
-    assert 10 * math.log10(np.mean(np.abs(v) ** 2) / 100 / 1e-3) == pytest.approx(
+    assert output_of_drive(model, result["pin_avg_dbm"]) == pytest.approx(
         result["pout_avg_dbm"], abs=0.01)
 
 

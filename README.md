@@ -33,14 +33,19 @@ curves and the port note.
 ## Results
 
 The table below is `spec/table.md` of the sign-off run `signoff run signoff/ccf_pa.toml`
-in a CI run of `.ci/run` on a clean clone of commit 3654d91 (2026-12-21) with an empty
-HOME. The power stage and the driver are simulated from their extracted layout
-(capacitance only), the bias, coils and passive blocks from their schematic;
-signoff marks every row "on the schematic" because some blocks stay schematic.
-The EVM row comes from the behavioural model, fitted at each corner to a drive
-sweep of that same netlist. Its verdict was SIGNOFF OPEN: the three rows still
-missed (pae_band, load_z2 and load_z3) stand in `signoff/pending` with their best
-figures and recorded attempts.
+on commit 6e28809 (2026-12-21), whose tree differed from the commit in comments
+and documents only. The power stage and the driver are simulated from their
+extracted layout (capacitance only), the bias, coils and passive blocks from
+their schematic; signoff marks every row "on the schematic" because some blocks
+stay schematic. The EVM rows come from the behavioural model, fitted at each
+corner to a drive sweep of that same netlist. Its verdict was SIGNOFF OPEN: the
+two rows still missed (load_z2 and load_z3) stand in `signoff/pending` with
+their best figures and recorded attempts. pae_band is met by 0.2 point at
+2.7 GHz on the capacitance-only extraction. With the drawn buses' and gate
+resistance added (`make bus-run`) PAE at the band edges is 29.4% and 29.1%,
+and with the bracketing coil laws of `make bracket` the band's least PAE is
+29.3% and 28.9%; both cases stand in `signoff/pending` too (datasheet,
+sections 12.2 and 13).
 The column Where names the worst case by its corner, its carrier frequency in Hz
 and, where it is not the rated 0 dBm, its input power. The drawn cells' own
 configurations, `signoff/power_stage.toml` and `signoff/driver.toml`, ended
@@ -48,45 +53,47 @@ SIGNOFF PASS in the same run, and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Saturated output into 50 ohm at 2.4 GHz, extracted core | at least 13 | 13.897 | dBm | slow_hot freq=2400000000.0 | 13.897 | 16.134 | met on the schematic |
-| PAE at saturation, 2.1 to 2.7 GHz, extracted core | at least 30 | 28.813 | % | tt freq=2700000000.0 | 28.813 | 31.94 | missed on the schematic |
-| PAE at saturation at 2.4 GHz at every corner, extracted core | at least 22 | 29.367 | % | slow_hot freq=2400000000.0 | 29.367 | 33.577 | met on the schematic |
-| Rollett K, minimum over 0.1 to 8 GHz at quiescent bias | at least 1 | 1.2012 |  | slow_cold | 1.2012 | 1.7238 | met on the schematic |
-| Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.86846 |  | fast_cold | 0.73506 | 0.86846 | met on the schematic |
-| Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.5521 | V | fast_cold freq=2100000000.0 | 3.3794 | 4.5521 | met on the schematic |
-| DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 102.79 | mW | tt freq=2250000000.0 | 98.394 | 102.79 | met on the schematic |
-| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -32.208 | dB | slow_hot | -33.767 | -32.208 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.282 | dB | tt freq=2400000000.0 | 15.282 | 15.282 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.9 | dB | slow_hot freq=2400000000.0 | 13.9 | 16.137 | met on the schematic |
-| Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.196 | dBm | tt freq=2400000000.0 sample 8 | 15.196 | 15.382 | met on the schematic |
-| PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 31.656 | % | tt freq=2400000000.0 sample 1 | 31.656 | 32.152 | met on the schematic |
-| Enable to power-stage idle current within 10% of its final value | at most 1000 | 143.06 | ns | slow_cold | 92.574 | 143.06 | met on the schematic |
-| Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 151.21 | ns | slow_cold sample 2 | 131.8 | 151.21 | met on the schematic |
-| Model against transistors on output 1 dB compression point | at most 0.5 | 0.077711 | dB | slow_cold | 0.002756 | 0.077711 | met on the schematic |
-| PAE at saturation at 2.4 GHz, typical corner | at least 40 | 31.94 | % | tt freq=2400000000.0 | 31.94 | 31.94 | missed on the schematic (stretch) |
-| Saturated output at 2.0 and 2.8 GHz | at least 13 | 12.536 | dBm | slow_cold freq=2800000000.0 | 12.536 | 15.498 | missed on the schematic (stretch) |
-| CCF gamma of the drain load at f0, intrinsic plane, typical | at most 0.2 | 0.1468 |  | tt freq=2700000000.0 | 0.040992 | 0.1468 | met on the schematic |
-| CCF gamma of the drain load at f0, intrinsic plane, every corner | at most 0.25 | 0.21796 |  | slow_cold freq=2700000000.0 | 0.035461 | 0.21796 | met on the schematic |
-| Second-harmonic load magnitude, intrinsic plane | at most 14 | 22.894 | ohm | fast_cold freq=2100000000.0 | 4.2275 | 22.894 | missed on the schematic |
-| Third-harmonic load magnitude, intrinsic plane | at least 60 | 31.71 | ohm | fast_cold freq=2100000000.0 | 31.71 | 82.331 | missed on the schematic |
+| Saturated output into 50 ohm at 2.4 GHz, extracted core | at least 13 | 13.778 | dBm | slow_hot freq=2400000000.0 | 13.778 | 16.19 | met on the schematic |
+| PAE at saturation, 2.1 to 2.7 GHz, extracted core | at least 30 | 30.202 | % | tt freq=2700000000.0 | 30.202 | 32.899 | met on the schematic |
+| PAE at saturation at 2.4 GHz at every corner, extracted core | at least 22 | 30.074 | % | slow_hot freq=2400000000.0 | 30.074 | 34.892 | met on the schematic |
+| Rollett K, minimum over 0.1 to 8 GHz at quiescent bias | at least 1 | 1.235 |  | slow_cold | 1.235 | 2.0121 | met on the schematic |
+| Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.86598 |  | fast_cold | 0.70954 | 0.86598 | met on the schematic |
+| Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.4771 | V | fast_cold freq=2400000000.0 | 3.3573 | 4.4771 | met on the schematic |
+| DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 97.968 | mW | tt freq=2250000000.0 | 92.219 | 97.968 | met on the schematic |
+| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -31.953 | dB | slow_hot | -32.771 | -31.953 | met on the schematic |
+| Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.174 | dB | tt freq=2400000000.0 | 15.174 | 15.174 | met on the schematic |
+| Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.781 | dB | slow_hot freq=2400000000.0 | 13.781 | 16.193 | met on the schematic |
+| Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.112 | dBm | tt freq=2400000000.0 sample 8 | 15.112 | 15.255 | met on the schematic |
+| PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 32.758 | % | tt freq=2400000000.0 sample 1 | 32.758 | 33.064 | met on the schematic |
+| Enable to power-stage idle current within 10% of its final value | at most 1000 | 176.3 | ns | slow_cold | 100.2 | 176.3 | met on the schematic |
+| Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 183.58 | ns | slow_cold sample 8 | 162.22 | 183.58 | met on the schematic |
+| Model against transistors on output 1 dB compression point | at most 0.5 | 0.066064 | dB | slow_cold | 0.0019954 | 0.066064 | met on the schematic |
+| PAE at saturation at 2.4 GHz, typical corner | at least 40 | 32.899 | % | tt freq=2400000000.0 | 32.899 | 32.899 | missed on the schematic (stretch) |
+| Saturated output at 2.0 and 2.8 GHz | at least 13 | 12.219 | dBm | slow_cold freq=2800000000.0 | 12.219 | 15.5 | missed on the schematic (stretch) |
+| CCF gamma of the drain load at f0, intrinsic plane, typical | at most 0.2 | 0.18115 |  | tt freq=2100000000.0 | 0.033595 | 0.18115 | met on the schematic |
+| CCF gamma of the drain load at f0, intrinsic plane, every corner | at most 0.25 | 0.1987 |  | slow_cold freq=2700000000.0 | 0.00044846 | 0.1987 | met on the schematic |
+| Second-harmonic load magnitude, intrinsic plane | at most 14 | 23.021 | ohm | fast_cold freq=2100000000.0 | 4.2346 | 23.021 | missed on the schematic |
+| Third-harmonic load magnitude, intrinsic plane | at least 60 | 30.086 | ohm | fast_cold freq=2100000000.0 | 30.086 | 90.658 | missed on the schematic |
 | Quality factor of the coil model at 2.4 GHz | at least 9.9, at most 10.1 | 9.9998 |  | tt | 9.9998 | 9.9998 | met on the schematic |
 | DC resistance of the coil model against its 2.4 GHz ESR | at most 5 | 2 | % | tt | 2 | 2 | met on the schematic |
-| Real part of the admittance into the power-stage gate, 0.1 to 8 GHz | at least 0 | 0.6222 | mS | fast_cold | 0.6222 | 2.4503 | met on the schematic |
-| Peak drain-source voltage of the driver device at the rated drive | at most 2.2 | 2.1585 | V | tt freq=2400000000.0 | 1.5656 | 2.1585 | met on the schematic |
-| Peak gate-drain voltage of the driver device at the rated drive | at most 2.2 | 1.6496 | V | tt freq=2100000000.0 | 1.2623 | 1.6496 | met on the schematic |
-| Peak drain-source voltage of the power device at +3 dBm input | at most 5 | 4.5381 | V | fast_cold freq=2400000000.0 pin_dbm=3 | 4.435 | 4.5381 | met on the schematic |
-| Peak drain-source voltage of the driver device at +3 dBm input | at most 2.2 | 2.1148 | V | fast_cold freq=2400000000.0 pin_dbm=3 | 1.9982 | 2.1148 | met on the schematic |
-| Peak gate-drain voltage of the driver device at +3 dBm input | at most 2.2 | 1.9063 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.7164 | 1.9063 | met on the schematic |
-| Compression at the rated drive, 2.4 GHz, defines saturation | at least 2 | 6.8787 | dB | tt freq=2400000000.0 | 6.8787 | 6.8787 | met on the schematic |
-| Output change between the last two windows of ten periods | at most 0.05 | 0.0053304 | dB | fast_cold freq=2400000000.0 | 0.00060047 | 0.0053304 | met on the schematic |
-| Peak drain current of the power device at the rated drive | at most 150 | 93.191 | mA | fast_cold freq=2400000000.0 | 69.255 | 93.191 | met on the schematic |
-| DC current of the power stage at the rated drive | at most 50 | 31.936 | mA | fast_cold freq=2400000000.0 | 23.748 | 31.936 | met on the schematic |
-| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -10.77 | dBm | slow_hot | -12.013 | -10.77 | met on the schematic |
-| Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 106.06 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 94.323 | 106.06 | met on the schematic |
-| Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 0.23191 | ns | slow_cold | 0 | 0.23191 | met on the schematic |
+| Real part of the admittance into the power-stage gate, 0.1 to 8 GHz | at least 0 | 1.0484 | mS | fast_cold | 1.0484 | 1.4137 | met on the schematic |
+| Peak drain-source voltage of the driver device at the rated drive | at most 2.2 | 2.1578 | V | tt freq=2100000000.0 | 1.4675 | 2.1578 | met on the schematic |
+| Peak drain-source voltage of the driver device over ten mismatch samples | at most 2.2 | 2.1531 | V | tt freq=2400000000.0 sample 1 | 2.0764 | 2.1531 | met on the schematic |
+| Peak gate-drain voltage of the driver device at the rated drive | at most 2.2 | 1.7469 | V | slow_hot freq=2100000000.0 | 1.2467 | 1.7469 | met on the schematic |
+| Peak drain-source voltage of the power device at +3 dBm input | at most 5 | 4.4795 | V | fast_cold freq=2400000000.0 pin_dbm=3 | 4.3937 | 4.4795 | met on the schematic |
+| Peak drain-source voltage of the driver device at +3 dBm input | at most 2.2 | 2.0847 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.8227 | 2.0847 | met on the schematic |
+| Peak gate-drain voltage of the driver device at +3 dBm input | at most 2.2 | 1.977 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.6378 | 1.977 | met on the schematic |
+| Compression at the rated drive, 2.4 GHz, defines saturation | at least 2 | 7.171 | dB | tt freq=2400000000.0 | 7.171 | 7.171 | met on the schematic |
+| Output change between the last two windows of ten periods | at most 0.05 | 0.0068506 | dB | fast_cold freq=2400000000.0 | 0.0017228 | 0.0068506 | met on the schematic |
+| Peak drain current of the power device at the rated drive | at most 150 | 97.528 | mA | fast_cold freq=2400000000.0 | 64.494 | 97.528 | met on the schematic |
+| DC current of the power stage at the rated drive | at most 50 | 32.503 | mA | fast_cold freq=2400000000.0 | 22.9 | 32.503 | met on the schematic |
+| Average output of the EVM signal, 4 dBm unless the model saturates below it | at least 3.99 | 4 | dBm | tt | 4 | 4 | met on the schematic |
+| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -10.866 | dBm | slow_hot | -12.433 | -10.866 | met on the schematic |
+| Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 85.773 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 52.86 | 85.773 | met on the schematic |
+| Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 33.464 | ns | slow_cold | 0 | 33.464 | met on the schematic |
 | Idle current settled after a 100 us supply ramp with EN tied high | at most 1000 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Output at quiescent bias after enable, no oscillation | at most -60 | -166.99 | dBm | tt | -166.99 | -166.99 | met on the schematic |
-| Supply current with EN low | at most 10 | 0.0078218 | uA | slow_hot | 0.00056374 | 0.0078218 | met on the schematic (stretch) |
+| Supply current with EN low | at most 10 | 0.0082619 | uA | slow_hot | 0.00063496 | 0.0082619 | met on the schematic (stretch) |
 
 ## Use
 
@@ -105,12 +112,17 @@ Longer runs are make targets whose results are committed under `doc/`:
 | `make crossings`   | each block's shortest testbench at the crossing corners, `doc/crossings.rst` |
 | `make bracket`     | network, carrier, stability and coil testbenches with each of three coil laws, `doc/coil_bracket.rst` |
 | `make losses`      | power lost in each part at 2.1, 2.4 and 2.7 GHz at tt, schematic and extracted, `doc/losses.rst` |
-| `make bus-run`     | the extracted carrier with the drawn buses' resistance, `doc/bus_resistance.txt` |
+| `make bus-run`     | the extracted carrier with the drawn buses' resistance at slow_hot and at the band edges, `doc/bus_resistance.txt` and `doc/bus_resistance_edges.txt` |
 | `make drive`       | output, gain, PAE and the model's AM-AM and AM-PM against drive at tt, `doc/drive.png` |
 | `make band`        | output, PAE and harmonics from 2.0 to 2.8 GHz at tt and slow_hot, `doc/band.png` and `doc/band.rst` |
 | `make waveforms`   | drain waveforms and harmonics of the datasheet |
 | `make cpu`         | CPU time of each step, `doc/cpu_time.rst` |
 | `make tables`      | datasheet tables of the last whole sign-off run |
+
+The band search (`scripts/band_search.py`, the carrier at the band edges for
+candidate values of the matching passives) and the attempt runs
+(`scripts/variant_runs.py`) are run by hand; their records are
+`doc/band_search.txt` and the patches in `doc/attempts`.
 
 CI runs `.ci/run`, which calls `make check`.
 
