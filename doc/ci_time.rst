@@ -7,4 +7,5 @@ Commit      Change against the run above                                Wall    
 3654d91     this build machine, the design of sections 5 to 14          21 min 31 s 144
 c6088aa     documents only                                              21 min 39 s 144
 cfe4502     configurations side by side, hot fast start-up row first    22 min 3 s  155
+43cb119     retuned band, larger bias core, gate fixture on its own VG  22 min 15 s 152
 ==========  ==========================================================  ==========  =========
