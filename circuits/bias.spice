@@ -8,12 +8,12 @@
 * Multiplied devices carry mult equal to m, so that the kit's mismatch model
 * scales with the whole area and not with one unit.
 *
-* The core's nfets and resistor are four times the area that the currents
-* need. Every mirror copies the core, so its spread reaches both idle
-* currents, and at the former sizes the driver's current moved by up to 7%
-* over ten mismatch samples at tt. xmsd grows with xmn1, because it must
-* still overcome xmsu at the lower gate voltage, or the kick stays on and
-* sets the currents in place of xrs.
+* The core's nfets have four times, and its resistor 15 times, the area
+* that the currents need. Every mirror copies the core's spread into both
+* idle currents. At the former sizes the driver's current moved by up to
+* 7% over ten mismatch samples at tt. xmsd grows with xmn1, because it
+* must still overcome xmsu at the lower gate voltage, or the kick stays on
+* and sets the currents in place of xrs.
 *
 * Currents and voltages in the comments are from operating points of this
 * block with its power-stage and driver loads, at tt unless a range over the
