@@ -310,8 +310,8 @@ supply mirror. The core's nfets (16 and 64 units of 4/2 um) and
 its resistor (res_high_po_2p85, 20.5 um) are drawn four and 15 times
 larger than the currents need, because every mirror copies the core's
 spread: at the former sizes the driver's current moved by up to 7.0% over
-the ten mismatch samples of the carrier at tt, and 4.5% now (extracted
-core). With EN low every mirror node and VG are clamped to their
+the ten mismatch samples of the carrier at tt (commit 290d2a7), and 4.5%
+now (run of section 5), both extracted. With EN low every mirror node and VG are clamped to their
 rails, so the driver and the power stage carry no current. After EN rises a weak pull-up turns on a kick
 device on the mirror gate, which is released only when the core conducts
 and VG is within about 0.1 to 0.2 V of its final value.
@@ -351,7 +351,8 @@ copy returns into the same VG network as in the amplifier (the 2.5 pF
 bypass, the mirror output and the replica), and its gate is driven against
 a copy of the amplifier's VG, which sets only the DC level. An ideal VG in
 its place read the least gate conductance at fast_cold about 0.17 mS high
-(0.622 against 0.457 mS on commit 290d2a7). Its figures from the run of
+(0.622 against 0.457 mS, stability testbench on commit 290d2a7,
+extracted). Its figures from the run of
 section 5 are listed below.
 
 .. include:: tables/stability.rst
@@ -602,11 +603,12 @@ already open.
 12.3 Attempts on the extracted core
 -----------------------------------
 
-The band's two edges failed for different reasons. At 2.7 GHz the drain
-load stayed near the centre's (40.6 - j4.6 ohm against 41.6 ohm at
+The band's two edges failed for different reasons (carrier at tt on
+commit 290d2a7, extracted, band search run 1). At 2.7 GHz the drain load
+stayed near the centre's (40.6 - j4.6 ohm against about 41.6 ohm at
 2.4 GHz) and the gate swing fell to 1.00 V, so the drive set the fall. At
-2.1 GHz the gate was overdriven (1.34 V, down to -0.27 V) while the load's
-real part rose to 44.9 ohm. The attempts below changed the band's shape
+2.1 GHz the gate was overdriven (1.34 V) while the load's real part rose
+to 44.9 ohm. The attempts below changed the band's shape
 instead of a loss. Candidates were first run at tt at the band edges by
 ``scripts/band_search.py`` (52 candidates, doc/band_search.txt), single
 changes and combinations of the interstage, the match, Ld, the supply
@@ -1117,4 +1119,4 @@ search and the attempt runs (section 12.3), the carrier with the buses'
 resistance (section 13),
 the typical curves (section 6) and the CPU table (section 16). What was not run is listed at the end of section 5. The design
 failures met on the way, with their causes and fixes, are in the document
-ccf_pa design failures, entries 1 to 40.
+ccf_pa design failures, entries 1 to 42.

@@ -330,7 +330,7 @@ The findings and their state are listed below.
      - Met: 30.46 / 32.37 / 32.90 / 31.99 / 30.20% at 2.1 / 2.25 / 2.4 /
        2.55 / 2.7 GHz (tt, extracted). The drain load's real part is
        42.6 ohm at 2.1 GHz and 42.5 ohm at 2.7 GHz, the gate swing at
-       2.1 GHz fell to 1.24 V, and DC power at the edges fell by 4.3 and
+       2.1 GHz fell to 1.24 V (band search, doc/band_search.txt), and DC power at the edges fell by 4.3 and
        6.2 mW. With every coil law at every corner K is at least 1.058 and
        the gate conductance at least 0.72 mS; psat 13.78 dBm at slow_hot;
        driver peak Vds 2.16 V; power device 4.48 V at fast_cold. The
@@ -349,9 +349,9 @@ The findings and their state are listed below.
      - stability testbench in CI (row gate_conductance); the same with
        each coil law (make bracket and attempt runs).
      - Met without a change to VG's network: on the design before the
-       retune the least gate conductance at fast_cold fell to 0.457 /
-       0.078 / 1.085 mS (skin effect / flat Q / flat L) from 0.622 /
-       0.246 / 1.253 mS; on the retuned design, whose output network the
+       retune (commit 290d2a7, stability testbench, extracted) the least
+       gate conductance at fast_cold fell to 0.457 / 0.078 / 1.085 mS
+       (skin effect / flat Q / flat L) from 0.622 / 0.246 / 1.253 mS; on the retuned design, whose output network the
        fixture carries too, it is 1.048 / 0.716 / 1.571 mS.
    * - R24
      - The driver's peak Vds over the ten mismatch samples at tt, 2.4 GHz
@@ -370,4 +370,5 @@ The findings and their state are listed below.
      - Met: 2.076 to 2.153 V over the ten samples (2.102 V without
        mismatch). The worst sample's driver current is 4.5% above its
        nominal (20.24 against 19.37 mA), against 7.0% before (23.28
-       against 21.75 mA).
+       against 21.75 mA, the same ten samples on commit 290d2a7,
+       extracted).

@@ -369,7 +369,8 @@ own, so that the gate bias resistor returns into the same VG network as in
 the amplifier. Its gate was first driven against an ideal copy of that
 same VG. In the AC sweep the copy followed VG, so the drive appeared on
 both ends of the resistor, the device's own conductance vanished from the
-figure, and the least gate conductance read 5.5 mS at fast_cold. The gate
+figure, and the least gate conductance read 5.5 mS at fast_cold
+(stability testbench on commit 290d2a7, extracted core). The gate
 is now driven against a copy of the amplifier's VG, which has the same DC
 level and no AC during the gate sweep, and the figure is 0.457 mS.
 
@@ -377,7 +378,8 @@ level and no AC during the gate sweep, and the figure is 0.457 mS.
 -----------------------------------------------
 
 The bias core's nfets were made four times larger to cut the mismatch of
-the idle currents. Their gate voltage fell from 0.70 to 0.62 V at tt, the
+the idle currents. Their gate voltage fell from 0.70 to 0.62 V at tt
+(operating point of the whole amplifier, extracted core), the
 start-up sense device xmsd, which shares that gate, could no
 longer pull the kick node below the trip of xmst, and the kick stayed on
 after start-up. It then set the core current instead of the resistor, so
@@ -388,7 +390,8 @@ tt, and the currents follow the resistor again.
 40. Quarter-finger fault voided by the model testbench
 ------------------------------------------------------
 
-On the retuned design with a 2.16 nH output coil, the power device with a
+On the retuned design with a 2.16 nH output coil (the first sign-off run
+of that design, extracted core, model testbench), the power device with a
 quarter of its fingers saturated at 3.987 dBm of average output for the
 64-QAM signal at slow_cold. The EVM routine stopped with an error where
 the asked 4 dBm could not be reached, the model testbench exited with an
@@ -397,3 +400,27 @@ that cannot give the asked output fails the EVM row by a measured figure,
 so the routine now measures the EVM at its highest drive, where nearly
 every sample is clipped, and prints the average output it reached
 (evm_pout_avg_dbm), which the row evm_output holds at 4 dBm.
+
+41. Load gamma at 2.1 GHz over its row after the band's retune
+--------------------------------------------------------------
+
+The first sign-off run of the retuned band (output coil 2.16 nH, attempt
+band_a4, extracted core) met pae_band but read abs(gamma) of 0.204 at tt
+and 2.1 GHz against the 0.2 of row load_gamma_tt, which the band search
+did not look at. The larger Ld and series C had made the load at the lower
+edge more inductive. Network runs of single changes at tt showed that a
+shorter output coil, a longer Ld or a larger shunt capacitor each bring it
+under 0.2. The output coil went to 2.05 nH, which held PAE at the edges
+(30.46% and 30.20%) and Rollett K with the flat-Q coil (1.058), and gave
+0.181.
+
+42. Out-of-reach records read as files
+--------------------------------------
+
+The first sign-off run of this design ended SIGNOFF FAIL with an error on
+load_z2 and load_z3, whose out_of_reach entries were sentences. The
+sign-off command on the build machine reads each entry as the path of a
+record file and wants three different records. The records of the
+harmonic-load attempts were written into doc/attempts, and the rows now
+name them and the coil law bracket.
+

@@ -21,7 +21,6 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,11 +29,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from ccf_pa import spectrum  # noqa: E402
+from ccf_pa import carrier, spectrum  # noqa: E402
 from ccf_pa.traces import TraceError, read_values, read_wrdata  # noqa: E402
 from coil_bracket import copy_tree  # noqa: E402
-
-CONFIG = "signoff/ccf_pa.toml"
+from variant_runs import run as run_bench  # noqa: E402
 
 # instance: (file, kind)
 PARTS = {
@@ -131,25 +129,20 @@ def make_tree(folder, values, base_tree):
 # ------------------------------------------------------------------------------
 
 def gate_swing(run_folder):
-    traces = read_wrdata(run_folder / "carrier.dat", ["v(xdut.g)"])
+    traces = read_wrdata(run_folder / "carrier.dat", [carrier.GATE])
     operating = read_values(run_folder / "carrier_op.txt")
-    t = traces["time"]
-    gate = spectrum.phasors(t, traces["v(xdut.g)"], operating["freq"], (1,), 10)[1]
+    gate = spectrum.phasors(traces["time"], traces[carrier.GATE], operating["freq"], (1,),
+                            carrier.WINDOW_PERIODS)[1]
     return abs(gate)
 
 
 def run(tree, freq, folder):
-    command = ["signoff", "sim", CONFIG, "carrier", "--corner", "tt", "--samples", "0",
-               "--at", f"freq={freq:g}", "--at", "pin_dbm=0", "--out", str(folder)]
+    figures = run_bench(tree, "carrier", "tt", folder, (f"freq={freq:g}", "pin_dbm=0"))
 
-    # signoff sim exits 1 on a missed row, so the post log is the check
-    subprocess.run(command, cwd=tree, capture_output=True, text=True)
-    logs = sorted(folder.glob("spec/carrier/*/post.log"))
-    if len(logs) != 1:
-        raise SystemExit(f"band_search: {folder} holds {len(logs)} post logs, expected one")
+    # run_bench has checked that the folder holds one run
+    run_folder = next(folder.glob("spec/carrier/*/post.log")).parent
     try:
-        figures = read_values(logs[0])
-        figures["vg1_v"] = gate_swing(logs[0].parent)
+        figures["vg1_v"] = gate_swing(run_folder)
     except TraceError as error:
         raise SystemExit(f"band_search: {error}") from None
     return figures
