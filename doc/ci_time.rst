@@ -8,4 +8,5 @@ Commit      Change against the run above                                Wall    
 c6088aa     documents only                                              21 min 39 s 144
 cfe4502     configurations side by side, hot fast start-up row first    22 min 3 s  155
 43cb119     retuned band, larger bias core, gate fixture on its own VG  22 min 15 s 152
+e64043d     documents, comments and the band search's runner           22 min 10 s 151
 ==========  ==========================================================  ==========  =========

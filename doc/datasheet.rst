@@ -1078,7 +1078,9 @@ pending list, and every planted fault was caught. ``make signoff`` took
 25 min 34 s of wall time and 173 min of CPU on 8 cores. CI's own script, ``.ci/run``, on a clean clone of
 commit 43cb119 with an empty HOME and no other job on the machine, gave
 the same spec/table.md with the same verdicts in 22 min 15 s and 152 min
-of CPU. The carrier at tt
+of CPU, and on commit e64043d, whose netlists are the same, in 22 min 10 s
+and 151 min. Both are above the 20 min aimed for and within 180 min of
+CPU. The carrier at tt
 and 2.4 GHz took 114 s of CPU on this design and 119 s on commit 290d2a7,
 run side by side, so the design is not slower than before. The loss table
 (section 12.4), the coil law bracket (section 12.2), the crossings
