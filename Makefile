@@ -9,8 +9,8 @@ PYTHON  := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib scikit-rf pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check deps test layout layout-plot signoff pending waveforms band drive cpu tables bracket crossings \
-        bus-run losses clean
+.PHONY: sim check deps test layout layout-plot signoff pending waveforms band drive edges cpu tables bracket \
+        crossings bus-run losses clean
 
 # ------------------------------------------------------------------------------
 # Carrier at typical
@@ -96,6 +96,10 @@ drive: $(VENV)/.done layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/drive > /dev/null; \
 	  test -s build/drive/spec/model/tt/sweep.csv
 	$(PYTHON) scripts/drive_curves.py build/drive/spec/model/tt doc/drive.png
+
+# Both edges with the carrier applied, from the last whole sign-off run
+edges: $(VENV)/.done
+	$(PYTHON) scripts/edge_plots.py build/signoff/ccf_pa/spec doc/edges.png
 
 # Tables of the last whole sign-off run
 tables: $(VENV)/.done

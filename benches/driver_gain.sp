@@ -24,7 +24,7 @@ driver_gain: driver gain to the power-stage gate and idle current
 vsrc    SRC   0     dc 0 ac 1
 rsrc    SRC   RFIN  50
 xim     RFIN  IN    0     input_match
-xdut    IN    DRV   VDRV  VBD  VDDD 0 driver
+xdut    IN    DRV   VDRV  VBD  VDDD  VDDD 0 driver
 
 * ------------------------------------------------------------------------------
 * Interstage and power-stage gate

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# startup_post.py  Figures of the startup bench
+# startup_post.py  Figures of the startup and power-up benches
 # ==============================================================================
 
 import os
@@ -23,40 +23,52 @@ def ramp_settling_ns(run):
     return max(0.0, on_time_ns(t, run["i(vipa)"], ramp_end, run[CORE]))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def enable_figures(folder):
     step = read_traces(folder / "startup.dat",
                        ["v(en)", "i(vipa)", "i(vdd)", "v(rfout)", "v(xdut.vg)", "v(xdut.vbd)", CORE])
-    ramp_1us = read_traces(folder / "powerup_1us.dat", ["v(vdd)", "v(vpas)", "i(vipa)", CORE])
-    ramp_100us = read_traces(folder / "powerup_100us.dat", ["v(vdd)", "v(vpas)", "i(vipa)", CORE])
+    idle = read_traces(folder / "idle.dat", ["v(en)", "v(rfout)"])
 
     # enable step
     t = step["time"]
-    idle = step["i(vipa)"]
     edge = crossing_time(t, step["v(en)"], 0.5 * step["v(en)"][-1])
-    on_ns = on_time_ns(t, idle, edge, step[CORE], name="i(vipa)")
+    on_ns = on_time_ns(t, step["i(vipa)"], edge, step[CORE], name="i(vipa)")
 
     # sleep before the edge
     supply = step["i(vipa)"] - step["i(vdd)"]
     sleep = window_mean(t, supply, 0.1 * edge, 0.9 * edge)
 
-    figures = {
+    return {
         "on_ns": on_ns,
-        "idle_ma": final_value(t, idle) * 1e3,
+        "idle_ma": final_value(t, step["i(vipa)"]) * 1e3,
         "sleep_ua": sleep * 1e6,
-        "rfout_idle_dbm": rms_dbm(t, step["v(rfout)"], name="v(rfout)"),
+        "rfout_idle_dbm": rms_dbm(idle["time"], idle["v(rfout)"], name="v(rfout)"),
         "vg_v": step["v(xdut.vg)"][-1],
         "vbd_v": step["v(xdut.vbd)"][-1],
         "core_mv": final_value(t, step[CORE]) * 1e3,
-        "powerup_1us_ns": ramp_settling_ns(ramp_1us),
-        "powerup_100us_ns": ramp_settling_ns(ramp_100us),
     }
-    for name, value in figures.items():
+
+
+def powerup_figures(folder):
+    names = ["v(vdd)", "v(vpas)", "i(vipa)", CORE]
+    return {
+        "powerup_1us_ns": ramp_settling_ns(read_traces(folder / "powerup_1us.dat", names)),
+        "powerup_100us_ns": ramp_settling_ns(read_traces(folder / "powerup_100us.dat", names)),
+    }
+
+
+BENCHES = {"startup": enable_figures, "powerup": powerup_figures}
+
+
+def main(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in BENCHES[bench](folder).items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: startup_post.py {{{','.join(BENCHES)}}}")
     try:
-        main()
+        main(sys.argv[1])
     except StartupError as error:
         sys.exit(f"startup_post: {error}")

@@ -42,6 +42,20 @@ xmsv  XS  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=2.9 as=2.9 p
 xmse  X   ENB VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ holds the kick off in sleep
 xmst  PG  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.5  ad=0.174 as=0.174 pd=1.78 ps=1.78               $ pulls PG to 0.17 to 0.35 V while X is high
 
+* driver reference held through the kick
+* The kick pulls PG far below its final value, and the core relaxes for 30 to
+* 100 ns after the kick ends, so every mirror overshoots. Through xmpd this
+* took VBD to 1.5 V and, with the carrier applied, the driver's drain to 3.5 V.
+* VBD is therefore held at VSS from the kick's start until KD has decayed
+* through xrkd, about 60 ns after the kick ends, and then rises with the
+* mirror near its final current.
+xmxp  XB  X   VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ X inverted
+xmxn  XB  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmkc  KD  XB  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ charges KD within 2 ns of the kick
+xckd  KD  VSS             sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                                   $ 0.8 pF
+xrkd  KD  VSS VSS         sky130_fd_pr__res_high_po_0p35 l=60                                                     $ with xckd, the hold after the kick
+xmnk  VBD KD  VSS VSS sky130_fd_pr__nfet_01v8      w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ sinks xmpd's kick current of up to 5 mA
+
 * sleep clamps
 xmpe  PG  EN  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ every mirror pfet off
 xmne  NA  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ core held at zero current

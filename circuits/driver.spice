@@ -10,11 +10,11 @@
 *
 *   finger                        ad      pd      as      ps
 *   group of 20, w=5 l=0.15       0.825   5.33    0.8975  5.86
-*   group of 18, w=15 l=0.5       2.175   15.29   2.4167  16.989
+*   group of 14, w=45 l=0.5       6.525   45.29   7.4571  51.76
 *   single, w=5                   1.45    10.58   1.45    10.58
 *   single, w=15 l=0.5            4.35    30.58   4.35    30.58
 
-.subckt driver IN DRV VDRV VBD VDD VSS
+.subckt driver IN DRV VDRV VBD EN VDD VSS
 
 * shunt feedback
 * Rf is DC-coupled, so the drain sits at the device's own Vgs (0.8 to 0.9 V)
@@ -40,9 +40,21 @@ xdum  VSS  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10
 * reference, gives a driver current of 12.5 mA at slow_cold, 17.3 mA at
 * slow_hot, 19.4 mA at tt and 20.4 mA at fast_cold (+3 dBm). EN low empties
 * VBD, so the mirror and the driver carry no current in sleep.
+* The fingers of xmps are three times as wide as xmpr, and both widths are in
+* the model bin of w 7 to 100 um at l=0.5. The model still gives the wide
+* fingers less current per um, and the driver_gain testbench's idle current
+* is 0.8 to 1.5% below that of w=15 fingers.
 xmpr  PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmps  VDRV PREF VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=2.175 as=2.4167 pd=15.29 ps=16.989 m=126 mult=126 $ 1890 um, seven groups of 18
+xmps  VDRV PREF VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=6.525 as=7.4571 pd=45.29 ps=51.76 m=42 mult=42  $ 1890 um, three groups of 14
 xdmp  VDD  VDD  VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=2 mult=2
 xcpr  PREF VDD      sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                          $ 0.8 pF, holds PREF at RF
+
+* sleep clamp
+* With EN low the bias empties VBD, but the diode xmpr alone lets PREF rise
+* towards VDD only as fast as its own falling subthreshold current charges
+* the mirror's 8 pF of gate, and xmps still fed about 120 uA into the driver
+* 300 ns after EN fell. xmpc ties PREF to VDD in sleep, so the mirror is off
+* within nanoseconds, and releases it with EN.
+xmpc  PREF EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ minimum, PREF holds no DC in sleep
 xcd   VDRV VSS      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6                               $ 10.8 pF bypass
 .ends driver

@@ -424,3 +424,31 @@ record file and wants three different records. The records of the
 harmonic-load attempts were written into doc/attempts, and the rows now
 name them and the coil law bracket.
 
+
+43. Driver over its rating through the enable edge
+--------------------------------------------------
+
+With +3 dBm applied at 2.4 GHz, EN rising took the driver's drain to
+3.46 V at fast_cold and 2.60 V at slow_cold, and VBD to 1.57 V against its
+final 0.97 V (enable_edge testbench on commit 673048f, extracted core).
+The start-up kick pulls PG to about 0.45 V until the core's large NA node
+has charged, and the core then relaxes for 30 to 100 ns, so xmpd fed up to
+5 mA into VBD and the driver's supply mirror ran at three times its
+current. Shortening the kick (release on the core alone, or a kick into
+NA) lengthened start-up at slow_cold to 750 ns and still left 3.7 V at
+fast_cold, and a weaker kick device never started the core within 250 ns
+at slow_cold (schematic runs). VBD is now held at VSS from the kick's start
+until about 60 ns after it ends (xmkc, xckd, xrkd, xmnk in the bias), and
+the driver's drain peaks at its steady-state value, 2.07 V at tt.
+
+44. Supply mirror left on after EN fell
+---------------------------------------
+
+After EN fell with +3 dBm applied, the supply still drew 114 uA at
+fast_cold and 112 uA at slow_cold 350 ns later (disable_edge testbench on
+commit 673048f, extracted core). The bias empties VBD, but PREF, the gate
+of the driver's supply mirror, rose towards VDD only as fast as the
+diode's own falling subthreshold current charged the mirror's gate, and
+was still 1 V below VDD at fast_cold, so xmps fed the driver through its
+own feedback resistor. A pfet on EN now ties PREF to VDD in sleep, and the
+supply current falls under 10 uA within 30 to 66 ns.

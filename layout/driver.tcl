@@ -15,9 +15,14 @@ set n_group_count  5
 # current mirrors, with the dummies beside them
 set mirror_l       0.5
 set mirror_n_w     5.0
-set mirror_p_w     15.0
-set p_group_nf     18
-set p_group_count  7
+set mirror_p_w     45.0
+set diode_p_w      15.0
+set p_group_nf     14
+set p_group_count  3
+
+# sleep clamp
+set clamp_w        1.0
+set clamp_l        0.15
 
 # feedback resistor: kit width name and the schematic's l
 set rf_name        2p85
@@ -186,13 +191,15 @@ set pfet     sky130_fd_pr__pfet_01v8
 set drv      [list w $drv_w l $drv_l guard 0]
 set mirror_n [list w $mirror_n_w l $mirror_l guard 0]
 set mirror_p [list w $mirror_p_w l $mirror_l guard 0]
+set diode_p  [list w $diode_p_w l $mirror_l guard 0]
 draw_cell driver_ngroup  $nfet [concat $drv nf $n_group_nf]
 draw_cell driver_ndummy  $nfet [concat $drv nf 1 topc 0 botc 1]
 draw_cell driver_nsingle $nfet [concat $mirror_n nf 1 topc 1 botc 0]
 draw_cell driver_nmdummy $nfet [concat $mirror_n nf 1 topc 0 botc 1]
 draw_cell driver_pgroup  $pfet [concat $mirror_p nf $p_group_nf]
-draw_cell driver_pdiode  $pfet [concat $mirror_p nf 1 topc 0 botc 1]
-draw_cell driver_pdummy  $pfet [concat $mirror_p nf 1 topc 1 botc 0]
+draw_cell driver_pdiode  $pfet [concat $diode_p nf 1 topc 0 botc 1]
+draw_cell driver_pdummy  $pfet [concat $diode_p nf 1 topc 1 botc 0]
+draw_cell driver_pclamp  $pfet [list w $clamp_w l $clamp_l guard 0 nf 1 topc 0 botc 1]
 
 draw_cell driver_rf sky130_fd_pr__res_high_po_$rf_name [list l [res_drawn $rf_l] nx 1 guard 0]
 
@@ -210,6 +217,8 @@ box values 0 0 0 0
 set n_fet     [fet_geometry $drv_w $drv_l]
 set m_fet     [fet_geometry $mirror_n_w $mirror_l]
 set p_fet     [fet_geometry $mirror_p_w $mirror_l]
+set d_fet     [fet_geometry $diode_p_w $mirror_l]
+set c_fet     [fet_geometry $clamp_w $clamp_l]
 set side_in   0.315
 set side_out  0.615
 set ring_half [expr {$ring_metal / 2.0}]
@@ -325,24 +334,26 @@ proc draw_groups {cell plan y0 heights fet gate_side} {
     }
 }
 
-proc draw_ring {plan y0 heights tap contact} {
+# One side of a tap ring, along the line from x0 y0 to x1 y1
+proc tap_line {tap contact x0 y0 x1 y1} {
     global ring_tap ring_half
+    set t [expr {$ring_tap / 2.0}]
+    rect $tap [expr {$x0 - $t}] [expr {$y0 - $t}] [expr {$x1 + $t}] [expr {$y1 + $t}]
+    rect $contact [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect li [expr {$x0 - 0.165}] [expr {$y0 - 0.165}] [expr {$x1 + 0.165}] [expr {$y1 + 0.165}]
+    rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect m1 [expr {$x0 - $ring_half}] [expr {$y0 - $ring_half}] [expr {$x1 + $ring_half}] [expr {$y1 + $ring_half}]
+}
+
+proc draw_ring {plan y0 heights tap contact} {
     set left   [dict get $plan ring_left]
     set right  [dict get $plan ring_right]
     set bottom [expr {$y0 - [dict get $heights ring_y]}]
     set top    [expr {$y0 + [dict get $heights ring_y]}]
-    set t [expr {$ring_tap / 2.0}]
-    foreach {x0 y0 x1 y1} [list \
-            $left $bottom $right $bottom \
-            $left $top $right $top \
-            $left $bottom $left $top \
-            $right $bottom $right $top] {
-        rect $tap [expr {$x0 - $t}] [expr {$y0 - $t}] [expr {$x1 + $t}] [expr {$y1 + $t}]
-        rect $contact [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-        rect li [expr {$x0 - 0.165}] [expr {$y0 - 0.165}] [expr {$x1 + 0.165}] [expr {$y1 + 0.165}]
-        rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-        rect m1 [expr {$x0 - $ring_half}] [expr {$y0 - $ring_half}] [expr {$x1 + $ring_half}] [expr {$y1 + $ring_half}]
-    }
+    tap_line $tap $contact $left $bottom $right $bottom
+    tap_line $tap $contact $left $top $right $top
+    tap_line $tap $contact $left $bottom $left $top
+    tap_line $tap $contact $right $bottom $right $top
 }
 
 # Dummy shorted by one m1 block over its strips and gate pad, out to the ring
@@ -477,27 +488,37 @@ rect via1 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1
 # Supply mirror
 # ------------------------------------------------------------------------------
 
-# DUM xmpr DUM in the gap, no end dummies, centred over the driver array
-set p_half_w   [dict get $p_fet half_w]
+# TAP DUM xmpr DUM TAP in the gap, no end dummies, centred over the driver
+# array. The singles are a third of the groups' width and sit on the row's
+# centre line, so their gate pads are joined down to the gate bus. The ring
+# alone leaves the middle of the row more than 15 um from a tap (LU.3), so
+# two n-tap columns stand beside the singles.
 set p_band_top [dict get $p_fet band_top]
-set p_single_s [dict get $p_fet single_s]
 set p_h        [row_heights $p_fet $p_gate_row]
 set p_ring_y   [dict get $p_h ring_y]
-set p_plan     [row_plan 0.0 $p_fet $p_group_nf $p_group_count $p_fet 3 0]
+set p_plan     [row_plan 0.0 $p_fet $p_group_nf $p_group_count $d_fet 5 0]
 set shift      [expr {($n_ring_left + $n_ring_right - [dict get $p_plan ring_left] - [dict get $p_plan ring_right]) / 2.0}]
-set p_plan     [row_plan $shift $p_fet $p_group_nf $p_group_count $p_fet 3 0]
+set p_plan     [row_plan $shift $p_fet $p_group_nf $p_group_count $d_fet 5 0]
+set d_half_w   [dict get $d_fet half_w]
+set d_band_top [dict get $d_fet band_top]
+set d_single_s [dict get $d_fet single_s]
+set d_pad_in   [dict get [row_heights $d_fet $p_gate_row] pad_in]
 
 set well_half [expr {$p_ring_y + $ring_tap / 2.0 + $well_margin}]
 set p_y [expr {max($n_ring_y + $ring_half + $row_gap, $rf_top_y + $res_clear) + $well_half}]
 
-set p_ring_in [dict get $p_h ring_in]
-set p_pad_in  [dict get $p_h pad_in]
-set p_pad_out [dict get $p_h pad_out]
-set p_dy      [dict get $p_h single_dy]
-lassign [dict get $p_plan singles] p_dum_left mpr_x p_dum_right
+set p_ring_in  [dict get $p_h ring_in]
+set p_pad_in   [dict get $p_h pad_in]
+set p_pad_out  [dict get $p_h pad_out]
+set p_gate_top [dict get $p_h gate_top]
+set p_dy       [dict get $p_h single_dy]
+lassign [dict get $p_plan singles] p_tap_left p_dum_left mpr_x p_dum_right p_tap_right
 
 draw_groups driver_pgroup $p_plan $p_y $p_h $p_fet -1
 draw_ring $p_plan $p_y $p_h nsd nsc
+foreach x [list $p_tap_left $p_tap_right] {
+    tap_line nsd nsc $x [expr {$p_y - $p_ring_y}] $x [expr {$p_y + $p_ring_y}]
+}
 
 set p_ring_left  [dict get $p_plan ring_left]
 set p_ring_right [dict get $p_plan ring_right]
@@ -505,17 +526,19 @@ set t [expr {$ring_tap / 2.0 + $well_margin}]
 rect nwell [expr {$p_ring_left - $t}] [expr {$p_y - $well_half}] [expr {$p_ring_right + $t}] [expr {$p_y + $well_half}]
 
 foreach x [list $p_dum_left $p_dum_right] {
-    draw_dummy driver_pdummy $p_fet $x $p_y $p_dy $p_ring_in -1
+    draw_dummy driver_pdummy $d_fet $x $p_y $p_dy $p_ring_in -1
 }
 
-# xmpr: gate pad down to the gate bus, drain to the pad, source to the ring
+# xmpr: gate pad and drain down to the gate bus, source to the VDD band. A
+# met1 strip up to the ring would add source resistance to the diode alone.
 place driver_pdiode $mpr_x [expr {$p_y - $p_dy}]
-set mpr_drain  [expr {$mpr_x + $p_single_s}]
-set mpr_source [expr {$mpr_x - $p_single_s}]
-rect m1 [expr {$mpr_x - 0.3}] [expr {$p_y - $p_pad_out}] [expr {$mpr_drain + 0.115}] [expr {$p_y - $p_pad_in}]
-rect m1 [expr {$mpr_drain - 0.115}] [expr {$p_y - $p_pad_in}] [expr {$mpr_drain + 0.115}] [expr {$p_y - $p_half_w + 0.1}]
+set mpr_drain  [expr {$mpr_x + $d_single_s}]
+set mpr_source [expr {$mpr_x - $d_single_s}]
+set via_h      [strip_via [expr {$d_band_top - 0.4}]]
+rect m1 [expr {$mpr_x - 0.3}] [expr {$p_y - $p_pad_out}] [expr {$mpr_drain + 0.115}] [expr {$p_y - $d_pad_in}]
+rect m1 [expr {$mpr_drain - 0.115}] [expr {$p_y - $d_pad_in}] [expr {$mpr_drain + 0.115}] [expr {$p_y - $d_half_w + 0.1}]
 rect via1 [expr {$mpr_x - 0.2}] [expr {$p_y - $p_pad_out + 0.07}] [expr {$mpr_x + 0.2}] [expr {$p_y - $p_pad_in - 0.07}]
-rect m1 [expr {$mpr_source - 0.115}] $p_y [expr {$mpr_source + 0.115}] [expr {$p_y + $p_ring_in}]
+rect via1 [expr {$mpr_source - 0.13}] [expr {$p_y - 0.3 - $via_h}] [expr {$mpr_source + 0.13}] [expr {$p_y - 0.3}]
 
 # ------------------------------------------------------------------------------
 # Supply mirror buses
@@ -546,7 +569,6 @@ foreach {y0 y1} [list $y0 $y1 $y2 $y3] {
 }
 
 # PREF gate bus, out to a column left of the ring
-set p_gate_top [dict get $p_h gate_top]
 set column_x   [expr {$p_ring_left - $ring_half - $column_gap - 1.0}]
 rect m2 [expr {$column_x - 1.0}] [expr {$p_y - $p_gate_top}] $p_bus_right [expr {$p_y - $p_pad_in}]
 
@@ -554,6 +576,35 @@ rect m2 [expr {$column_x - 1.0}] [expr {$p_y - $p_gate_top}] $p_bus_right [expr 
 set riser_top [expr {$p_y - $p_pad_in}]
 rect m3 $pref_left 0.2 $pref_right $riser_top
 rect via2 [expr {$pref_left + 0.05}] [expr {$p_y - $p_gate_top + 0.1}] [expr {$pref_right - 0.05}] [expr {$riser_top - 0.1}]
+
+# ------------------------------------------------------------------------------
+# Sleep clamp
+# ------------------------------------------------------------------------------
+
+# xmpc between the PREF column and the ring, its diffusion under the gate bus.
+# The n-well is widened to take it.
+set clamp_s [dict get $c_fet single_s]
+set clamp_x [expr {$p_ring_left - $ring_half - $column_gap / 2.0}]
+set clamp_y [expr {$p_y - ($p_pad_in + $p_gate_top) / 2.0}]
+set clamp_d [expr {$clamp_x - $clamp_s}]
+set clamp_g [expr {$clamp_y - [dict get $c_fet half_w] - $p_gate_row}]
+place driver_pclamp $clamp_x [expr {$clamp_y - $p_dy}]
+rect nwell [expr {$clamp_x - 0.7}] [expr {$p_y - $well_half}] $p_ring_left [expr {$clamp_y + 1.0}]
+
+# drain up to the gate bus, source to the ring
+rect m1 [expr {$clamp_d - 0.7}] [expr {$clamp_y - 0.25}] [expr {$clamp_d + 0.115}] [expr {$clamp_y + 0.25}]
+rect via1 [expr {$clamp_d - 0.6}] [expr {$clamp_y - 0.15}] [expr {$clamp_d - 0.3}] [expr {$clamp_y + 0.15}]
+rect m1 [expr {$clamp_x + $clamp_s - 0.115}] [expr {$clamp_y - 0.25}] $p_ring_left [expr {$clamp_y + 0.25}]
+
+# EN from the gate pad down between Rf and the driver ring to the bottom edge
+set en_x [expr {$n_ring_left - $ring_half - $res_clear / 2.0}]
+set en_y [expr {$p_y - $well_half - 1.0}]
+rect m1 [expr {$clamp_x - 0.15}] [expr {$en_y - 0.15}] [expr {$clamp_x + 0.15}] $clamp_g
+rect m1 [expr {$en_x - 0.15}] [expr {$en_y - 0.15}] [expr {$clamp_x + 0.15}] [expr {$en_y + 0.15}]
+rect m1 [expr {$en_x - 0.15}] $vbd_y [expr {$en_x + 0.15}] [expr {$en_y + 0.15}]
+rect m1 [expr {$en_x - 0.6}] [expr {$vbd_y - 0.4}] [expr {$en_x + 0.6}] [expr {$vbd_y + 0.4}]
+rect m2 [expr {$en_x - 0.6}] [expr {$vbd_y - 0.4}] [expr {$en_x + 0.6}] [expr {$vbd_y + 0.4}]
+rect via1 [expr {$en_x - 0.2}] [expr {$vbd_y - 0.2}] [expr {$en_x + 0.2}] [expr {$vbd_y + 0.2}]
 
 # ------------------------------------------------------------------------------
 # Capacitors
@@ -673,8 +724,9 @@ pin IN   m2 $n_mid [expr {($n_pad_in + $n_gate_top) / 2.0}] 1
 pin DRV  m4 $n_mid [expr {($n_band_top + 0.2) / 2.0}] 2
 pin VDRV m4 $p_mid [expr {$p_y + ($p_band_top + 0.2) / 2.0}] 3
 pin VBD  m2 $mr_drain $vbd_y 4
-pin VDD  m4 $p_mid [expr {$p_y - ($p_band_top + 0.2) / 2.0}] 5
-pin VSS  m3 $n_mid [expr {($vss_bottom - 0.2) / 2.0}] 6
+pin EN   m2 $en_x $vbd_y 5
+pin VDD  m4 $p_mid [expr {$p_y - ($p_band_top + 0.2) / 2.0}] 6
+pin VSS  m3 $n_mid [expr {($vss_bottom - 0.2) / 2.0}] 7
 tag PREF m2 $p_mid [expr {$p_y - ($p_pad_in + $p_gate_top) / 2.0}]
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,8 @@ import resource
 import subprocess
 import sys
 
-BENCHES = ["carrier", "network", "stability", "startup", "coil"]
+BENCHES = ["carrier", "network", "stability", "startup", "powerup", "enable_edge",
+           "disable_edge", "coil"]
 DRAWN = ["power_stage", "driver"]
 
 

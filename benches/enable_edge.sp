@@ -1,0 +1,55 @@
+enable_edge: whole PA, EN rising with the carrier already at RFIN
+* ==============================================================================
+* enable_edge.sp  Enable edge with the carrier applied
+* ==============================================================================
+* A radio that keys its PA per packet meets this edge on every packet, with
+* the carrier already at RFIN. The run starts from the operating point with EN
+* low, applies +3 dBm (the highest permitted drive) from t = 0 and raises EN in
+* 0.1 ns once the input network has settled. The record holds 250 ns after the
+* edge at 25 points a carrier period, enough to show the driver's drain peak
+* on every period while its supply comes up.
+
+.param freq     = 2.4e9
+.param pin_dbm  = 3
+.param vsrc_pk  = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+.param tedge    = 10n
+.param tstop    = {tedge + 250n}
+.param tstep    = {1/(freq*25)}
+.csparam tstop  = {tstop}
+.csparam tstep  = {tstep}
+
+.include ../circuits/ccf_pa.spice
+.include ../circuits/bias.spice
+.include ../circuits/driver.spice
+.include ../circuits/input_match.spice
+.include ../circuits/interstage.spice
+.include ../circuits/power_stage.spice
+.include ../circuits/output_network.spice
+.include ../circuits/coil.spice
+
+xdut    RFIN RFOUT EN VDD VDD_PA 0 ccf_pa
+
+* 50 ohm source and load, the carrier on from t = 0
+vsrc    SRC 0 dc 0 sin(0 {vsrc_pk} {freq})
+rsrc    SRC RFIN 50
+rload   RFOUT 0 50
+
+* supplies, VDD_PA through the package lead
+vdd     VDD 0 {vdd}
+vpa     VPA 0 {vdd_pa}
+llead   VPA LEAD 1n
+rlead   LEAD VDD_PA 0.1
+
+* enable, low at the operating point
+ven     ENSRC 0 pwl(0 0 {tedge} 0 {tedge + 0.1n} {vdd})
+ren     ENSRC EN 100
+
+.options num_threads=1
+
+.control
+tran $&tstep $&tstop 0 $&tstep
+set wr_singlescale
+set wr_vecnames
+wrdata enable_edge.dat v(en) v(xdut.d) v(xdut.drv) v(xdut.in) v(xdut.vdrv) v(xdut.vbd) v(xdut.vg) i(vdd) i(vpa) v(rfout) v(xdut.xdrv.pref)
+.endc
+.end
