@@ -2,12 +2,9 @@ disable_edge: whole PA, EN falling with the carrier still at RFIN
 * ==============================================================================
 * disable_edge.sp  Disable edge with the carrier applied
 * ==============================================================================
-* The run starts from the operating point with EN high, applies +3 dBm (the
-* highest permitted drive) from t = 0 and drops EN in 0.1 ns after 40 carrier
-* periods. The carrier stays on: in sleep it still swings the supply lead's
-* current a little, so the figures average the supply current over whole
-* carrier periods. The record holds 320 ns after the edge at 25 points a
-* period, so a supply that has not let go by 300 ns reads so.
+* In sleep the carrier still swings the supply lead's current by about
+* 50 uA peak, so the post script averages the supply current over whole
+* carrier periods. The record runs 20 ns past the 300 ns row.
 
 .param freq     = 2.4e9
 .param pin_dbm  = 3

@@ -2,12 +2,8 @@ enable_edge: whole PA, EN rising with the carrier already at RFIN
 * ==============================================================================
 * enable_edge.sp  Enable edge with the carrier applied
 * ==============================================================================
-* A radio that keys its PA per packet meets this edge on every packet, with
-* the carrier already at RFIN. The run starts from the operating point with EN
-* low, applies +3 dBm (the highest permitted drive) from t = 0 and raises EN in
-* 0.1 ns once the input network has settled. The record holds 250 ns after the
-* edge at 25 points a carrier period, enough to show the driver's drain peak
-* on every period while its supply comes up.
+* The carrier is on before EN rises, as in a radio that keys the PA for each
+* packet, at the highest permitted drive.
 
 .param freq     = 2.4e9
 .param pin_dbm  = 3

@@ -110,6 +110,8 @@ output_network  match            0.7 nH, 0.28 pF, 1.5 pF,    coils; cap_mim_m3_1
 output_network  supply bypass    50 pF                       28 x cap_mim_m3_1 29.69 x 29.69 um
 output_network  lead damper      2 ohm and 100 pF            res_generic_nd; 55 x cap_mim_m3_1
 bias            VG decoupling    2.5 pF                      cap_mim_m3_1
+bias            VBD hold         0.8 pF with 67 kohm         cap_mim_m3_1 20 x 20 um; res_high_po_0p35
+                                                             60 um
 ==============  ===============  ==========================  ==========================================
 
 Every testbench feeds VDD_PA through a 1 nH, 0.1 ohm package lead, and the
@@ -155,8 +157,8 @@ The carrier figures of the same run at tt across the band, and at
 .. include:: tables/carrier.rst
 
 In the ten mismatch samples of the carrier at tt and 2.4 GHz the output
-lies between 15.11 and 15.26 dBm, PAE between 32.8% and 33.1% and the
-driver's peak Vds between 2.08 and 2.15 V.
+lies between 15.06 and 15.28 dBm, PAE between 32.8% and 33.0% and the
+driver's peak Vds between 2.03 and 2.16 V.
 
 The rows still missed are load_z2 and load_z3. Their best figures and recorded attempts are in
 section 12, and they stand in ``signoff/pending``, which CI prints. The
@@ -181,7 +183,7 @@ section 11) on the commit named in its title.
 .. image:: drive.png
 
 The gain falls steadily from the smallest drive, so the output 1 dB
-compression point (dotted, 9.12 dBm) lies about 6 dB below the saturated
+compression point (dotted, 9.10 dBm) lies about 6 dB below the saturated
 output at tt.
 
 6.2 Output and PAE against frequency
@@ -236,12 +238,13 @@ Block           Main devices
 input_match     9 pF DC block and 4 nH series coil to the driver's gate
 driver          nfet_01v8 500 um (5 x 20 x 5/0.15 um), self-biased through a
                 DC-coupled 474 ohm feedback resistor; supply from a 1:126
-                pfet_01v8 mirror (1890 um, 7 x 18 x 15/0.5 um) of a 160 uA
-                reference through nfet_01v8 5/0.5 um, 19.4 mA at tt (12.5
-                to 20.4 mA over the corners); 10.8 pF supply bypass
+                pfet_01v8 mirror (1890 um, 3 x 14 x 45/0.5 um, diode
+                15/0.5 um) of a 160 uA reference through nfet_01v8
+                5/0.5 um, 19.2 mA at tt (12.3 to 20.1 mA over the corners);
+                10.8 pF supply bypass; sleep clamp on the mirror's gate
 interstage      24 nH drain feed; series 7.2 pF (DC block); 2.35 nH shunt
                 gate coil to a 19.8 pF AC ground
-power_stage     nfet_g5v0d10v5 800 um (4 x 20 x 10/0.5 um), 10.3 mA idle at
+power_stage     nfet_g5v0d10v5 800 um (4 x 20 x 10/0.5 um), 10.1 mA idle at
                 tt; two-finger replica (1:40) at the array's centre; Rg
                 201 ohm; gate stopper of 15 res_high_po_5p73 units (6.6 ohm)
                 plus 2.1 ohm of drawn gate
@@ -251,7 +254,7 @@ output_network  Ld 2.5 nH with a 50 pF supply bypass; L2 1.85 nH and C2
 bias            beta-multiplier core, 22 uA a branch, nfets and resistor
                 enlarged for matching; mirror outputs to the
                 power stage's replica (VG) and the driver's reference (VBD);
-                kick device and sleep clamps
+                kick device, VBD held through the kick, sleep clamps
 coil            lumped coil, Q of 10 at 2.4 GHz, skin-effect loss
 ==============  ==============================================================
 
@@ -263,8 +266,8 @@ with it (L is 5% higher at 1 GHz and 3% lower at 4.8 GHz). Q is 10.0, 13.5
 and 16.8 at 2.4, 4.8 and 7.2 GHz (coil testbench). ``scripts/coil_ladder.py``
 fits the sections and writes ``circuits/coil.spice``.
 
-The kit's fixed-width resistor cells are used throughout (res_high_po_2p85
-and _5p73), and every drawn unit is at least 0.51 um long. MIM units
+The kit's fixed-width resistor cells are used throughout (res_high_po_0p35,
+_2p85 and _5p73), and every drawn unit is at least 0.51 um long. MIM units
 are at most 30 x 30 um, every MOS carries the junction areas and perimeters
 that the generator draws for its fingers, and mult equals m.
 
@@ -311,28 +314,75 @@ its resistor (res_high_po_2p85, 20.5 um) are drawn four and 15 times
 larger than the currents need, because every mirror copies the core's
 spread: at the former sizes the driver's current moved by up to 7.0% over
 the ten mismatch samples of the carrier at tt (commit 290d2a7), and 4.5%
-now (run of section 5), both extracted. With EN low every mirror node and VG are clamped to their
-rails, so the driver and the power stage carry no current. After EN rises a weak pull-up turns on a kick
-device on the mirror gate, which is released only when the core conducts
-and VG is within about 0.1 to 0.2 V of its final value.
+now (run of section 5), both extracted. With EN low every mirror node and VG are held at a
+rail: PG and the driver's supply mirror gate PREF at VDD, NA, VG and VBD at
+VSS. The driver and the power stage then carry no current. After EN
+rises a weak pull-up turns on a kick device on the mirror gate, which is
+released only when the core conducts and VG is within about 0.1 to 0.2 V
+of its final value. The kick pulls PG far below its final value, and the
+core relaxes for 30 to 100 ns after the kick, so every mirror overshoots.
+The driver's reference VBD is therefore held at VSS from the kick's start
+until about 60 ns after it ends, by an nfet whose gate is charged while
+the kick is on and decays through a 0.8 pF, res_high_po RC after it. The
+driver's supply then comes up with its mirror near its final current.
 
 The startup testbench steps EN through a 100 ps edge from an operating
-point with EN low, and also ramps both supplies over 1 us and 100 us with
-EN tied high. Its figures from the run of section 5 are listed below.
+point with EN low and records 1.1 us after the edge at a 0.5 ns step; it
+repeats the edge at a 50 ps step for 300 ns, whose last tenth gives the
+idle output. The powerup testbench ramps both supplies over 1 us and
+100 us with EN tied high. Their figures from the run of section 5 are
+listed below.
 
 .. include:: tables/startup.rst
 
 on_ns is counted from the EN edge to the last entry of the power-stage
 current into 10% of its final value. The bias is taken as never started,
 and on_ns is then the run length (1100 ns), when the voltage across the
-core's source resistor ends below 10 mV (60 to 86 mV in a running core,
+core's source resistor ends below 10 mV (40 to 65 mV in a running core,
 leakage only in one left in its zero state) or the power-stage current ends
 below 1 mA. The current has no upper bound, so the hot fast crossings,
-which idle at 13 to 15 mA, read their real start-up (94 to 106 ns, row
+which idle at 13 to 15 mA, read their real start-up (149 to 170 ns, row
 startup_hot_fast). The planted fault that disconnects the kick device reads
-1100 ns at every corner from a measured core voltage of 0.02 mV. The idle
-output stays at the simulator's floor, so no oscillation starts at
-quiescent bias.
+1100 ns at every corner. The idle output stays 80 dB or more below the
+-60 dBm row, so no oscillation starts at quiescent bias.
+
+The power stage's current settles later than before the driver's hold
+(255 ns against 176 ns at slow_cold, 190 ns against 120 ns at tt, commit
+6e28809), because the driver's supply now comes up only after the hold,
+130 to 150 ns after EN at tt and 180 to 200 ns at slow_cold, and its DC
+step reaches the power stage's gate through the interstage,
+which lifts the power stage's current for about 50 ns. The 1 us ramp at
+slow_cold settles 101 ns after the ramp's end against 34 ns before, for
+the same reason.
+
+9.1 Enable and disable with the carrier applied
+-----------------------------------------------
+
+A radio that keys the amplifier for each packet meets both edges with the
+carrier already at RFIN. The enable_edge testbench applies +3 dBm at
+2.4 GHz from the operating point with EN low, raises EN in 0.1 ns after
+10 ns and records 250 ns after the edge at 25 points a carrier period.
+The disable_edge testbench starts from the operating point with EN high,
+applies the same carrier, drops EN after 40 carrier periods and records
+320 ns after the edge. Its sleep time is counted from the EN edge to the
+end of the last carrier period whose average supply current (VDD and
+VDD_PA together) is 10 uA or more, since in sleep the carrier still swings
+the VDD_PA lead's current by about 50 uA peak while averaging near zero. A
+supply still over 10 uA in the record's last period reads as the record's
+length. The figures of the run of section 5 are listed below.
+
+.. include:: tables/edges.rst
+
+Through the enable edge the driver's drain peaks at its steady-state value
+at +3 dBm (2.09 V at tt in the carrier testbench, commit 673048f), and
+the peaks of VBD and VDRV are within 2.5% of their final values. Before the hold the same
+testbench read 3.46 V at fast_cold and 2.60 V at slow_cold with VBD at
+1.57 V (commit 673048f). After EN falls the supply lets go in 30 to 66 ns;
+before the clamp on PREF it still drew 112 to 114 uA 350 ns after the edge.
+Both edges are plotted below at fast_cold and slow_cold from the same run
+(``make edges``); the supply current is averaged over carrier periods.
+
+.. image:: edges.png
 
 10. Stability
 =============
@@ -421,10 +471,10 @@ imaginary parts of c_k (ln G in nepers and radians) with a_max = 0.4465 V.
 The planted fault that types the power device's fingers at a quarter, in
 the schematic and the layout script alike, leaves the small-signal gain
 8.4 to 8.8 dB lower and the output 1 dB compression point between -1.4
-and 0.0 dBm. Its EVM in the same sign-off run is -15.4 dB at tt, -13.2 dB
-at slow_hot, -11.2 dB at slow_cold and -18.0 dB at fast_cold, so the row
+and -0.2 dBm. Its EVM in the same sign-off run is -15.3 dB at tt, -13.0 dB
+at slow_hot, -11.1 dB at slow_cold and -17.6 dB at fast_cold, so the row
 evm fails at every corner by a measured figure. At slow_hot and slow_cold
-the signal then needs peaks of +6.5 and +17.9 dBm, where the model holds
+the signal then needs peaks of +6.9 and +43.0 dBm, where the model holds
 its top step beyond the sweep.
 
 12. Open rows
@@ -466,7 +516,7 @@ Two budgets of the plan are exceeded by the present design, each to buy
 output at the slow corners. The power stage idles at 10.1 mA at tt (6.8 to
 11.2 mA over the corners) where the plan gave 3 to 6 mA, and the driver and
 bias draw 20 mA at tt (36 mW at the rated drive) where the plan gave 20 mW.
-The total stays within 110 mW at tt (98.0 mW at 2.25 GHz).
+The total stays within 110 mW at tt (97.5 mW at 2.25 GHz).
 
 12.1 Driver and gate network
 ----------------------------
@@ -585,14 +635,14 @@ generated model, and the stability of each law are listed below.
 
 Rollett K, abs(Delta) and the gate conductance hold with every law at
 every corner, on the gate fixture with its own VG network (section 10).
-The flat-Q coil gives the least K (1.058 at slow_cold) and the least gate
+The flat-Q coil gives the least K (1.057 at slow_cold) and the least gate
 conductance (0.72 mS at fast_cold), because it loses less than the
 skin-effect coil below the band, where they are set. The worse figure of
 every other row comes from one of the two other laws. PAE in the band
-falls to 29.3% with the flat-Q coil and 28.9% with the flat-L coil, so
+falls to 29.2% with the flat-Q coil and 28.9% with the flat-L coil, so
 pae_band holds with the design's skin-effect coil only, and that case
 stands in ``signoff/pending``. psat falls to
-13.65 dBm, the driver's peak Vds rises to 2.18 V and abs(gamma) to 0.203
+13.63 dBm, the driver's peak Vds rises to 2.16 V and abs(gamma) to 0.203
 (flat-L coil, within the 0.25 of every corner), abs(Z3) falls to 26.3 ohm,
 and abs(Z2) is missed with every law. The flat-L coil's carrier figures
 read low by about 0.14 dB and 0.8 points of PAE, because its sub-megahertz
@@ -712,10 +762,12 @@ below.
 - The output coil at 2.05 nH holds abs(gamma) at 2.1 GHz, tt, within 0.2
   (0.181, against 0.204 with band_a4).
 
-The kept design meets pae_band at tt by 0.46 and 0.20 point at the band
-edges. That margin is taken on the capacitance-only extraction. It does not
-cover the drawn buses' and gate resistance, with which PAE at the edges is
-29.4% and 29.1% (section 13), and that case stands in ``signoff/pending``.
+The kept design met pae_band at tt by 0.46 and 0.20 point at the band
+edges, and by 0.48 and 0.16 point since the supply mirror was redrawn
+(section 13). That margin is taken on the capacitance-only extraction. It
+does not cover the drawn buses' and gate resistance, with which PAE at the
+edges is 29.4% and 29.0% (section 13), and that case stands in
+``signoff/pending``.
 
 The earlier attempts at pae_band on the drawn core, which lowered a loss
 before the band's shape was retuned, are listed below. Each was run
@@ -872,15 +924,15 @@ section 5) and the crossings (section 14).
 =====================  =======  =======  =====  ==========  ============  ===========
 Corner or crossing     Process  VDD (V)  T (C)  Res, cap    Current (mA)  Peak Vds (V)
 =====================  =======  =======  =====  ==========  ============  ===========
-slow_cold              ss       1.62     -40    high        12.5          1.71
-ss_cold_high_supply    ss       1.98     -40    high        15.0          1.85
-ff_cold_passives_high  ff       1.98     -40    high        15.1          1.70
-slow_hot               ss       1.62     85     high        17.3          2.10
-tt                     tt       1.80     27     typical     19.4          2.16
-fast_cold              ff       1.98     -40    low         20.4          2.08
-ss_hot_passives_low    ss       1.62     85     low         20.8          2.18
-ff_hot_low_supply      ff       1.62     85     low         22.2          2.09
-ff_hot_high_supply     ff       1.98     85     low         27.9          2.26
+slow_cold              ss       1.62     -40    high        12.3          1.70
+ss_cold_high_supply    ss       1.98     -40    high        14.8          1.83
+ff_cold_passives_high  ff       1.98     -40    high        14.9          1.68
+slow_hot               ss       1.62     85     high        17.2          2.08
+tt                     tt       1.80     27     typical     19.2          2.14
+fast_cold              ff       1.98     -40    low         20.1          2.06
+ss_hot_passives_low    ss       1.62     85     low         20.7          2.17
+ff_hot_low_supply      ff       1.62     85     low         21.9          2.08
+ff_hot_high_supply     ff       1.98     85     low         27.6          2.25
 =====================  =======  =======  =====  ==========  ============  ===========
 
 The current is taken at 2.4 GHz and 0 dBm; the peak Vds of the four
@@ -889,10 +941,12 @@ corners is the highest over 2.1 to 2.7 GHz and, at fast_cold, +3 dBm.
 The mirrors at 0.5 um narrowed the spread from 12.2 to 25.2 mA (slow_cold
 to fast_cold, minimum-length mirrors, commit 452ef8c) to 13.7 to 23.2 mA
 (commit 6d5e7c8). The 160 uA reference of the retuned band (section 12.3)
-took every corner down by about 11%, to 12.5 to 20.4 mA. What is left is
-the bias core's PTAT current and the resistor corners, which the locked
-corners tie to the process corners. The enlarged bias core of section 9
-keeps the slow corners' currents and lowers the fast ones slightly.
+took every corner down by about 11%, to 12.5 to 20.4 mA, and the supply
+mirror's wider fingers (section 13) by about 1% more, to 12.3 to 20.1 mA.
+What is left is the bias core's PTAT current and the resistor corners,
+which the locked corners tie to the process corners. The enlarged bias
+core of section 9 keeps the slow corners' currents and lowers the fast
+ones slightly.
 
 13. Drawn core
 ==============
@@ -921,9 +975,15 @@ is the drain strips against the finger poly. Every gate finger is
 contacted at both ends and strapped on met1 and met2 just outside the
 contact rows. One p-tap ring is the only ground. The driver's five groups
 of 20 nfet fingers hold its reference pair (5/0.5 um) between them with
-dummies of the same size, and the seven groups of 18 pfet fingers
-(15/0.5 um) of its supply mirror hold the mirror's diode between them with
-dummies, in an n-well tied to VDD.
+dummies of the same size. Its supply mirror is three groups of 14 pfet
+fingers of 45/0.5 um, with the mirror's 15/0.5 um diode, its two dummies
+and two n-tap columns between the first two groups, in an n-well tied to
+VDD. The mirror was drawn in 126 fingers of 15 um before, and the wider
+fingers took the extracted driver from 243 to 160 devices, which shortened
+every testbench (section 16). The diode keeps its 15 um width, so the
+ratio stays 126; the model gives the wide fingers 0.8 to 1.5% less current
+per um. The sleep clamp on PREF (1/0.15 um) sits beside the mirror's ring
+under the PREF bus, and EN enters at the cell's lower edge.
 
 The cells and the figures of their own rows are listed below (signoff run
 of each configuration, section 16).
@@ -932,7 +992,7 @@ of each configuration, section 16).
 Cell          Size (um)    Wiring   Row           tt / slow_hot / fast_cold
 ============  ===========  =======  ============  ============================
 power_stage   93 x 35      352 fF   Cds (pF)      0.571 / 0.530 / 0.645
-driver        128 x 98     1690 fF  gain (dB)     11.29 / 12.14 / 9.99
+driver        132 x 128    1679 fF  gain (dB)     10.61 / 11.59 / 9.23
 ============  ===========  =======  ============  ============================
 
 Extraction here is capacitance only, so no extracted row sees the
@@ -948,12 +1008,12 @@ power stage source bus, met3 + met4     0.095      centre label to the array's e
 power stage gate, 80 fingers            1.11       poly and straps, fed at both ends
 power stage gate with poly contacts     2.12       taken out of the stopper
 driver drain (DRV), met2 + met3 + met4  0.35       farthest strip to the port
-driver supply (VDRV)                    0.16       farthest strip to the port
+driver supply (VDRV)                    0.02       farthest strip to the port
 ======================================  =========  =======================================
 
 The driver's two figures are for one end strip carrying the whole current;
-with the current spread evenly over the strips, the farthest strip sees
-0.09 and 0.10 ohm (3.7 mV at 40 mA). The carrier testbench was run at
+with the current spread evenly over the strips, the farthest drain strip
+sees 0.09 ohm (3.7 mV at 40 mA). The carrier testbench was run at
 slow_hot and 2.4 GHz, and at tt at the band edges, on the extracted core
 with the power stage's drain bus, source bus and gate resistance added
 (``make bus-run``, outside CI). Their records are below.
@@ -962,9 +1022,9 @@ with the power stage's drain bus, source bus and gate resistance added
 
 .. literalinclude:: bus_resistance_edges.txt
 
-The output at slow_hot falls by 0.22 dB to 13.56 dBm, above the 13.5 dBm
+The output at slow_hot falls by 0.22 dB to 13.54 dBm, above the 13.5 dBm
 that finding R8 of the design review holds. PAE at the band edges falls by
-1.0 and 1.15 points to 29.4% and 29.1%, below the 30% of row pae_band,
+1.04 and 1.17 points to 29.4% and 29.0%, below the 30% of row pae_band,
 which is met only on the capacitance-only extraction that signoff
 simulates. The 2.12 ohm of drawn gate is in no extracted figure, because
 the extraction sees no resistance, and the stopper was lowered by that
@@ -977,14 +1037,16 @@ design review, not built yet, and the case stands in ``signoff/pending``.
 Each block's shortest testbench was run once at the crossings that the
 specification's ranges allow, with the extracted core (``make crossings``,
 signoff/crossings/crossings.toml, outside CI). Every block works at every
-crossing. The output is at least 13.97 dBm at the hot corners with the low
-supplies, the start-up takes at most 114 ns, Rollett K is at least 1.22
-and the gate conductance at least 1.34 mS. The driver's peak Vds reaches
-2.26 V at ff, 85 C, 1.98 and 2.3 V (2.31 V before the 160 uA reference),
-above the 2.2 V row, where the bias core's PTAT current puts 28 mA in the
-driver; that case is listed in ``signoff/pending``. At ss, 85 C with the
-passives low it is 2.18 V. The ff, 85 C cases are kept as the row
-startup_hot_fast.
+crossing. The output is at least 13.96 dBm at the hot corners with the low
+supplies, the start-up takes at most 208 ns, Rollett K is at least 1.21,
+the gate conductance at least 1.34 mS, and the supply lets go within 56 ns
+of EN falling. The driver's peak Vds reaches 2.25 V at ff, 85 C, 1.98 and
+2.3 V, above the 2.2 V row, where the bias core's PTAT current puts 28 mA
+in the driver, and 2.52 V there through the enable edge at +3 dBm, which
+settles at 2.50 V, so the excess is the drive and not the edge. At ss,
+85 C with the passives low it is 2.17 V, and 2.22 V through the enable
+edge at +3 dBm. These cases are listed in ``signoff/pending``. The ff,
+85 C cases are kept as the row startup_hot_fast.
 
 .. include:: crossings.rst
 
@@ -1056,8 +1118,13 @@ network          AC loads of the output network at f0, 2f0, 3f0 with the
                  device's Cds
 stability        S-parameters 0.1 to 8 GHz at quiescent bias; power-stage gate
                  admittance on a copy of the power stage with its own bias
-startup          EN step from sleep (1.1 us after the edge), and 1 us and
-                 100 us supply ramps with EN high
+startup          EN step from sleep, 1.1 us after the edge at a 0.5 ns step,
+                 and again 300 ns at a 50 ps step for the idle output
+powerup          1 us and 100 us supply ramps with EN tied high
+enable_edge      EN step from sleep with +3 dBm at 2.4 GHz applied, 250 ns
+                 after the edge at 25 points a period
+disable_edge     EN falling from the operating point with +3 dBm at 2.4 GHz
+                 applied, 320 ns after the edge at 25 points a period
 coil             Q of the coil model at f0, 2f0 and 3f0, and its DC resistance
 power_stage_cds  drawn power stage's drain capacitance at quiescent bias
 driver_gain      drawn driver's small-signal gain into the interstage and the
@@ -1110,15 +1177,15 @@ design review, which is not built yet.
 =======================
 
 What was run in CI: every row of section 5 at the four corners with the
-extracted power stage and driver, including the model testbench, ten
-mismatch samples of the carrier at tt and of the startup at slow_cold, the
-planted start-up fault and the planted quarter-finger fault of the power
+extracted power stage and driver, including the model testbench and both
+edges with the carrier applied, ten mismatch samples of the carrier at tt
+and of the startup at slow_cold, the planted start-up fault and the planted quarter-finger fault of the power
 device, DRC, LVS and extraction of both drawn cells with the planted layout
 fault, and the pytest tests of the measurement code and the model. Outside
-CI, recorded with their make targets: the crossings (section 14), the coil
+CI, recorded with their make targets: the crossings with both edges (section 14), the coil
 law bracket (section 12.2), the loss table (section 12.4), the band
 search and the attempt runs (section 12.3), the carrier with the buses'
 resistance (section 13),
 the typical curves (section 6) and the CPU table (section 16). What was not run is listed at the end of section 5. The design
 failures met on the way, with their causes and fixes, are in the document
-ccf_pa design failures, entries 1 to 42.
+ccf_pa design failures, entries 1 to 44.

@@ -6,10 +6,9 @@ The plan was reviewed before any circuit existed, by hand calculation
 from the requirements and the plan alone. A second reading of the plan
 added two cases (R1 and R2), a review of the first circuit added R3 to
 R13, a review of the drawn core added R14 to R21, and a review of the band
-edges added R22 to R24. R14, R15, R18, R21 and R22 to R24 are entered
-below. R16, R17, R19 and R20 (the enable and disable edges with the
-carrier applied, the drawn gate's and buses' resistance measured from the
-layout, and the time of CI) are not built yet and are not listed here. Each finding is kept below with its failing case, its severity, the
+edges added R22 to R24. R14 to R18 and R20 to R24 are entered below.
+R19 (the drawn gate's and buses' resistance measured from the layout) is
+not built yet and is not listed here. Each finding is kept below with its failing case, its severity, the
 fix taken and the test or run that covers it. Results are from the
 sign-off run named in the datasheet, section 16, with the power stage and
 driver simulated from their extracted layout and every other block from
@@ -38,7 +37,7 @@ The findings and their state are listed below.
        swing up to the gate; driver in class AB.
      - carrier rows driver_vds, driver_vgd (every corner, 2.1/2.4/2.7 GHz),
        gain and psat at slow_hot, pdc at tt.
-     - Met: driver_vgd worst 1.75 V (1.98 V at +3 dBm); driver_vds 2.16 V at tt and 2.08 V at fast_cold, +3 dBm; psat and gain at slow_hot 13.78; pdc 98.0 mW.
+     - Met: driver_vgd worst 1.74 V (1.97 V at +3 dBm); driver_vds 2.14 V at tt and 2.06 V at fast_cold, +3 dBm; psat and gain at slow_hot 13.76; pdc 97.5 mW.
    * - 2
      - Tank slope pushes gamma past the stress limit at the band edges
        (gamma about +0.34 and -0.32 behind a dispersion-free match).
@@ -48,7 +47,7 @@ The findings and their state are listed below.
        at every corner.
      - network rows load_gamma_tt and load_gamma (MIM corners ride on the
        process corners); carrier vds_peak at 2.1 and 2.7 GHz.
-     - Met: abs(gamma) at most 0.181 at tt and 0.199 at every corner; vds_peak 4.48 V.
+     - Met: abs(gamma) at most 0.181 at tt and 0.199 at every corner; vds_peak 4.47 V.
    * - 3
      - A shunt capacitor at the drain shorts 3f0, so no third-harmonic
        voltage forms.
@@ -64,7 +63,7 @@ The findings and their state are listed below.
      - Budget recomputed; buses for 150 mA peak and 50 mA DC.
      - carrier rows pdc (tt, band), psat and gain (every corner),
        pa_current_peak and pa_current_dc.
-     - Met: pdc 98.0 mW at tt; psat and gain 13.97 at slow_cold and 13.78 at slow_hot; peak 97.5 mA and DC 32.5 mA.
+     - Met: pdc 97.5 mW at tt; psat and gain 13.91 at slow_cold and 13.76 at slow_hot; peak 97.2 mA and DC 32.5 mA.
    * - 5
      - The start-up figure cannot see a bias that never starts.
      - high
@@ -73,7 +72,7 @@ The findings and their state are listed below.
        of 1 and 100 us.
      - planted fault startup_open; rows startup, startup_mismatch,
        powerup_fast, powerup_slow; unit tests on synthetic traces.
-     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 176 ns; power-up at most 33 ns; unit tests pass.
+     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 255 ns; power-up at most 101 ns; unit tests pass.
    * - 6
      - Rollett K cannot prove the gate loop stable: the gate admittance
        has a negative real part.
@@ -82,7 +81,7 @@ The findings and their state are listed below.
        printed to show no oscillation.
      - stability rows k_factor, delta, gate_conductance; startup row
        idle_output.
-     - Met: K at least 1.24, abs(Delta) at most 0.87, gate conductance at least 1.05 mS (fixture of R23), idle output at the floor.
+     - Met: K at least 1.23, abs(Delta) at most 0.87, gate conductance at least 1.05 mS (fixture of R23), idle output at least 82 dB below its row.
    * - 7
      - Gamma measured at the terminal plane reads +0.37 where the design
        has 0; a probe on a device name fails on an extracted netlist.
@@ -99,7 +98,7 @@ The findings and their state are listed below.
      - One drive sweep of the whole amplifier a corner, in the model
        testbench only; damped supply lead; per-testbench CPU budgets.
      - CPU table of the datasheet, section 16; the whole sign-off run timed.
-     - Partly met: on the extracted core one carrier run takes 70 s of CPU, startup 131 s, stability 9.8 s, network 1.5 s and the model testbench, with its one drive sweep of the whole amplifier, 233 s, measured on a loaded machine (CPU table of the datasheet, section 16); the whole CI run of commit 3654d91 took 21 min 31 s on 8 quiet cores (144 min of CPU), against 12 min 9 s (80 min) on commit 1c7aaef on another build machine; on this machine the driver and bias of commit 452ef8c take within 10% of the same CPU. CI time is the subject of finding R20, not built yet.
+     - Partly met: on the extracted core one carrier run takes 70 s of CPU, startup 131 s, stability 9.8 s, network 1.5 s and the model testbench, with its one drive sweep of the whole amplifier, 233 s, measured on a loaded machine (CPU table of the datasheet, section 16); the whole CI run of commit 3654d91 took 21 min 31 s on 8 quiet cores (144 min of CPU), against 12 min 9 s (80 min) on commit 1c7aaef on another build machine; on this machine the driver and bias of commit 452ef8c take within 10% of the same CPU. CI time is finding R20, below.
    * - 9
      - A Rapp model cannot follow class-AB gain expansion.
      - medium
@@ -109,9 +108,9 @@ The findings and their state are listed below.
      - model testbench at every corner (rows model_op1db, evm and
        evm_drive); fitter test on a synthetic class-AB curve with 1.5 dB
        of expansion; the quarter-finger fault.
-     - Met: OP1dB of the model within 0.078 dB of the transistors and
-       EVM between -33.8 and -32.2 dB at the four corners; the fitter test recovers OP1dB
-       within 0.1 dB; the fault reads -20.4 to -12.6 dB, failing evm by a
+     - Met: OP1dB of the model within 0.061 dB of the transistors and
+       EVM between -32.7 and -31.9 dB at the four corners; the fitter test recovers OP1dB
+       within 0.1 dB; the fault reads -17.6 to -11.1 dB, failing evm by a
        measured figure at every corner. The plan's expanding law itself
        misplaced OP1dB by 1.05 dB on this amplifier, whose gain falls from
        the smallest drive, so the model is a polynomial in the envelope
@@ -124,7 +123,7 @@ The findings and their state are listed below.
      - Rows on the 2f0 and 3f0 loads across the band.
      - network rows load_z2 (at most 14 ohm) and load_z3 (at least
        60 ohm) at 2.1/2.4/2.7 GHz, every corner.
-     - Open: abs(Z2) up to 22.9 ohm and abs(Z3) down to 31.7 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 12; both rows carry their attempts as out_of_reach.
+     - Open: abs(Z2) up to 23.0 ohm and abs(Z3) down to 30.1 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 12; both rows carry their attempts as out_of_reach.
    * - R2
      - RFIN is rated to +3 dBm, but stress was checked at the rated drive
        only.
@@ -132,7 +131,7 @@ The findings and their state are listed below.
      - Stress rows at +3 dBm at fast_cold across the band.
      - carrier rows vds_peak_overdrive, driver_vds_overdrive,
        driver_vgd_overdrive.
-     - Met: power device 4.54 V, driver Vgd 1.91 V and driver Vds 2.11 V at +3 dBm.
+     - Met: power device 4.47 V, driver Vgd 1.97 V and driver Vds 2.06 V at +3 dBm.
    * - R3
      - The coil model's DC resistance equals its 2.4 GHz ESR, and the
        driver's drain level rested on the feed coil's 36 ohm.
@@ -144,7 +143,7 @@ The findings and their state are listed below.
        driver_vds and vds_peak at fast_cold.
      - Met: Q 10.0, 13.5 and 16.8 at f0, 2f0 and 3f0, DC share 2.0%. The
        driver's drain sits at its own Vgs (0.8 to 0.9 V); driver peak Vds
-       2.11 V and power device 4.55 V at fast_cold.
+       2.06 V and power device 4.47 V at fast_cold.
    * - R4
      - Resistor widths, MIM sizes and junction areas that the generators
        do not draw; the generic res_high_po does not match in LVS.
@@ -170,7 +169,7 @@ The findings and their state are listed below.
        reference pair and the supply mirror's diode sit inside their
        arrays with dummies.
      - LVS; carrier mismatch run at tt (idle_pa_ma of each sample).
-     - Met: idle 10.27 mA at tt on the extracted power stage; the ten
+     - Met: idle 10.14 mA at tt on the extracted power stage; the ten
        mismatch samples are listed in the datasheet, section 5.
    * - R7
      - The start-up figure read 2000 ns at ff, 85 C, where the idle current
@@ -181,9 +180,8 @@ The findings and their state are listed below.
        current, with no upper bound; the hot fast case is a row.
      - rows startup, startup_mismatch, startup_hot_fast, powerup rows;
        planted fault startup_open; unit tests.
-     - Met: on_ns at most 176 ns (184 ns in mismatch), 53 to 86 ns at ff,
-       85 C; the fault reads 1100 ns, the run length, from a measured core
-       voltage of at most 0.002 mV.
+     - Met: on_ns at most 255 ns (260 ns in mismatch), 149 to 170 ns at
+       ff, 85 C; the fault reads 1100 ns, the run length, at every corner.
    * - R8
      - psat at slow_hot had 0.21 dB of margin, and extraction sees no wire
        resistance.
@@ -192,8 +190,8 @@ The findings and their state are listed below.
        of at most 0.1 ohm computed by the layout script; one carrier run
        with the buses' and gate's resistance added.
      - carrier psat at every corner; make crossings; make bus-run.
-     - Met: 13.78 dBm at slow_hot extracted, 13.56 dBm with 0.095 ohm in
-       each bus and 2.12 ohm of gate; 13.97 and 14.01 dBm at the hot
+     - Met: 13.76 dBm at slow_hot extracted, 13.54 dBm with 0.095 ohm in
+       each bus and 2.12 ohm of gate; 13.96 and 14.00 dBm at the hot
        crossings with the low supply. slow_hot is the lowest corner.
    * - R9
      - The driver took 36 mW and peaked at 1.93 to 2.02 V at tt;
@@ -206,8 +204,8 @@ The findings and their state are listed below.
        stability testbench.
      - Met since R22: before drawing pae_band 29.8% and 32.3% at the
        edges; extracted 30.46% and 30.20% after the band's shape was
-       retuned. Driver peak 2.16 V at tt and 2.08 V at fast_cold; pdc 92 to
-       98 mW (was 96).
+       retuned, 30.48% and 30.16% with the supply mirror of R20. Driver
+       peak 2.14 V at tt and 2.06 V at fast_cold; pdc 92 to 97 mW (was 96).
    * - R10
      - Without the coil models' DC drops the power device peaks near
        4.8 V at fast_cold.
@@ -247,9 +245,10 @@ The findings and their state are listed below.
        minimum-length mirrors: 12 mA at slow_cold to 25 mA at fast_cold,
        driver peak Vds 2.21 V at fast_cold and 2.36 V at ff, 85 C.
      - high
-     - Every driver mirror at l = 0.5 um (xmr, xmnr w=5; xmpr, xmps w=15,
-       126 fingers in seven groups of 18); reference trimmed from 200 to
-       180 uA so that tt keeps its current. The bias core is unchanged.
+     - Every driver mirror at l = 0.5 um (xmr, xmnr w=5; xmpr w=15, xmps
+       126 fingers of w=15 in seven groups of 18, redrawn for R20 as 42
+       fingers of w=45); reference trimmed from 200 to 180 uA so that tt
+       keeps its current. The bias core is unchanged.
      - carrier prints idd_driver_dc_ma at every corner; rows driver_vds
        and driver_vds_overdrive; crossings.
      - Met at the four corners: driver current 13.7 / 18.8 /
@@ -279,6 +278,50 @@ The findings and their state are listed below.
        before) on the fixture with an ideal VG; PAE at the band edges
        29.0% and 28.8% (28.5% and 28.2% before). The loss levers were
        spent there; pae_band was met by the band's shape (R22).
+   * - R16
+     - Enable edge with +3 dBm at 2.4 GHz: the driver's drain reached
+       3.45 V at fast_cold and 2.94 V at slow_cold for about 15 ns, and VBD
+       1.26 V against 0.83 V (commit 452ef8c). The landed design of R22
+       read 3.46 V and 2.60 V, and VBD 1.57 V against 0.97 V (commit
+       673048f, enable_edge testbench).
+     - high
+     - The start-up kick pulls PG to about 0.45 V until the core's NA node
+       has charged, and the core relaxes for 30 to 100 ns after it, so xmpd
+       fed up to 5 mA into VBD. VBD is now held at VSS by xmnk from the
+       kick's start until about 60 ns after it ends (KD charged by xmkc
+       while the kick is on, discharged by xrkd into xckd). A shorter kick,
+       a kick into NA and a weaker kick device were run on the schematic
+       and dropped (design failures, entry 43).
+     - enable_edge testbench in CI at every corner (EN step from an
+       operating point with EN low, 250 ns after the edge at 25 points a
+       period); rows enable_driver_vds, enable_vds (power device, 5 V) and
+       enable_driver_on (VDD current after the edge); crossings.
+     - Met: driver peak Vds 2.071 / 1.977 / 1.481 / 2.000 V at tt /
+       slow_hot / slow_cold / fast_cold, the steady-state value (carrier
+       at +3 dBm, tt, commit 673048f: 2.09 V); VBD 1.010 V against 0.994 V final at tt;
+       power device 4.55 V at fast_cold; VDD current 12.9 to 20.7 mA at
+       the end of the record. The power stage's current now settles later
+       (255 ns at slow_cold against 176 ns), because the driver comes up
+       after the hold and its DC step reaches the power stage's gate
+       through the interstage.
+   * - R17
+     - Disable with +3 dBm applied: VDD drew 1.45 mA at fast_cold and
+       0.13 mA at slow_cold 300 ns after EN fell (commit 452ef8c), and
+       114 and 112 uA 350 ns after it on commit 673048f (disable_edge
+       testbench). PREF, the supply mirror's gate, had no clamp.
+     - medium
+     - xmpc (pfet, w=1, l=0.15, gate EN) ties PREF to VDD in sleep, and the
+       driver cell gained the port EN. Every mirror node now has a sleep
+       state: PG and PREF at VDD, NA, VG and VBD at VSS, the kick node X
+       held low and KD discharged through xrkd.
+     - disable_edge testbench in CI at every corner (EN falling from an
+       operating point with EN high, 320 ns after the edge at 25 points a
+       period); row disable_time; crossings.
+     - Met: 37.5 / 65.8 / 40.4 / 29.6 ns at tt / slow_hot / slow_cold /
+       fast_cold to a supply current under 10 uA, averaged over carrier
+       periods; at the end of the record the average is under 0.13 uA in
+       magnitude while the carrier still swings the lead's current by 47
+       to 57 uA peak.
    * - R18
      - The coil ladder's inductance is 1.548 times its 2.4 GHz value at
        0.1 GHz, the square-root law itself; a flat-inductance coil exists
@@ -289,14 +332,31 @@ The findings and their state are listed below.
        against 2.4 GHz.
      - make bracket (network, carrier, stability and coil at every corner
        with each law); coil testbench in CI.
-     - Met: with every law at every corner K is at least 1.058,
+     - Met: with every law at every corner K is at least 1.057,
        abs(Delta) at most 0.87 and the gate conductance at least 0.72 mS
        (fixture of R23);
        inductance at 0.1 / 2.4 / 7.2 GHz 1.548 / 1 / 0.953 (skin effect),
        1.217 / 1 / 0.924 (Q 10) and 1.023 / 1 / 1.000 (flat L); the worse
        figure of every row is in the datasheet, section 12.2. pae_band
-       holds with the skin-effect coil only (29.3% with the flat-Q coil,
+       holds with the skin-effect coil only (29.2% with the flat-Q coil,
        28.9% with the flat-L coil).
+   * - R20
+     - CI took 28 min 26 s on a clean clone with other jobs on the machine,
+       and 22 min 10 s on a quiet machine on commit e64043d (151 min of
+       CPU). The extracted driver had 243 devices, 126 of them fingers of
+       the supply mirror.
+     - medium
+     - The supply mirror is drawn as 42 fingers of w=45 (xmpr stays a
+       w=15 finger, the ratio stays 126), so the extracted driver has 160
+       devices. The startup testbench runs its 1.1 us record at a 0.5 ns
+       step and repeats the edge at 50 ps for 300 ns for the idle output;
+       the supply ramps moved to a testbench of their own (powerup), run
+       at the four corners and not with the ten mismatch samples and four
+       crossings of the start-up rows. The edge testbenches record 250 and
+       320 ns after their edges.
+     - .ci/run on a clean clone with an empty HOME, timed; CPU table
+       (make cpu).
+     - CI_RESULT
    * - R21
      - A second loop in the bias or a regulated driver supply would be
        started by nothing that a row reads.
@@ -307,11 +367,14 @@ The findings and their state are listed below.
        amplifier, and was not built.
      - startup testbench (rows startup, startup_mismatch,
        startup_hot_fast).
-     - Not applicable while no loop is added: start-up 176 ns at
-       slow_cold, 184 ns over ten mismatch samples and 53 to 86 ns at the
+     - Not applicable while no loop is added: start-up 255 ns at
+       slow_cold, 260 ns over ten mismatch samples and 149 to 170 ns at the
        hot fast crossings; the planted start-up fault is caught. The
        enlarged core of R24 is started by the same kick, whose sense
-       device grew with it (design failures, entry 39).
+       device grew with it (design failures, entry 39). The hold of R16 on
+       VBD and the sleep clamp of R17 are released by the kick's end and by
+       EN; row enable_driver_on reads the VDD current after EN rises, which
+       a hold that never let go would leave under 1 mA.
    * - R22
      - pae_band 29.0% at 2.1 GHz and 28.8% at 2.7 GHz (tt), 31.9% at
        2.4 GHz. At 2.7 GHz the gate swing fell to 1.00 V with the drain
@@ -333,9 +396,12 @@ The findings and their state are listed below.
        2.1 GHz fell to 1.24 V (band search, doc/band_search.txt), and DC power at the edges fell by 4.3 and
        6.2 mW. With every coil law at every corner K is at least 1.058 and
        the gate conductance at least 0.72 mS; psat 13.78 dBm at slow_hot;
-       driver peak Vds 2.16 V; power device 4.48 V at fast_cold. The
-       margin is 0.2 point at 2.7 GHz: with the drawn buses' and gate
-       resistance added (make bus-run) the edges read 29.4% and 29.1%,
+       driver peak Vds 2.16 V; power device 4.48 V at fast_cold (1.057,
+       0.72 mS, 13.76 dBm, 2.14 V and 4.47 V with the supply mirror of
+       R20). The
+       margin is 0.2 point at 2.7 GHz (0.16 point with the supply mirror
+       of R20): with the drawn buses' and gate resistance added (make
+       bus-run) the edges read 29.4% and 29.0%,
        a case left open in signoff/pending until R19.
    * - R23
      - The stability testbench's gate fixture returned the gate bias

@@ -27,6 +27,8 @@ RUNS = (
     ("stability", [], ("k_min", "gate_g_min_ms")),
     ("driver_gain", [], ("gain_db", "idle_ma")),
     ("power_stage_cds", [], ("cds_pf",)),
+    ("enable_edge", [], ("driver_vds_peak_v", "vds_peak_v", "idd_vdd_final_ma")),
+    ("disable_edge", [], ("off_ns",)),
 )
 LINE = re.compile(r"^(\w+) (\S+)( [^:]*)?: (.*)$")
 

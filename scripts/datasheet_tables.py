@@ -101,12 +101,29 @@ def startup_table(spec):
     rows = []
     for corner in CORNERS:
         f = run_folder(spec, "startup", corner)
+        f.update(run_folder(spec, "powerup", corner))
         rows.append([corner, f"{f['on_ns']:.0f}", f"{f['idle_ma']:.2f}", f"{f['vg_v']:.3f}",
                      f"{f['vbd_v']:.3f}", f"{1e3 * f['sleep_ua']:.1f}",
                      f"{f['powerup_1us_ns']:.1f}", f"{f['powerup_100us_ns']:.1f}",
                      f"{f['rfout_idle_dbm']:.0f}"])
     header = ["Corner", "on (ns)", "PA idle (mA)", "VG (V)", "VBD (V)", "Sleep (nA)",
               "1 us ramp (ns)", "100 us ramp (ns)", "Idle out (dBm)"]
+    return simple_table(header, rows)
+
+
+def edges_table(spec):
+    rows = []
+    for corner in CORNERS:
+        on = run_folder(spec, "enable_edge", corner)
+        off = run_folder(spec, "disable_edge", corner)
+        rows.append([corner, f"{on['driver_vds_peak_v']:.3f}", f"{on['vds_peak_v']:.2f}",
+                     f"{on['vbd_peak_v']:.3f} / {on['vbd_final_v']:.3f}",
+                     f"{on['vdrv_peak_v']:.3f} / {on['vdrv_final_v']:.3f}",
+                     f"{on['idd_vdd_final_ma']:.1f}", f"{off['idd_on_ma']:.1f}",
+                     f"{off['off_ns']:.1f}", f"{off['vdd_pa_swing_ua']:.0f}"])
+    header = ["Corner", "Driver Vds pk (V)", "PA Vds pk (V)", "VBD pk / end (V)",
+              "VDRV pk / end (V)", "VDD end (mA)", "Supply on (mA)", "Off (ns)",
+              "Lead swing (uA)"]
     return simple_table(header, rows)
 
 
@@ -151,7 +168,7 @@ def model_parameters_table(spec):
 def main(spec, out):
     os.makedirs(out, exist_ok=True)
     for name, make in [("results", results_table), ("carrier", carrier_table),
-                       ("network", network_table), ("startup", startup_table),
+                       ("network", network_table), ("startup", startup_table), ("edges", edges_table),
                        ("stability", stability_table), ("model", model_table),
                        ("model_parameters", model_parameters_table)]:
         with open(os.path.join(out, f"{name}.rst"), "w") as handle:

@@ -40,11 +40,11 @@ their schematic; signoff marks every row "on the schematic" because some blocks
 stay schematic. The EVM rows come from the behavioural model, fitted at each
 corner to a drive sweep of that same netlist. Its verdict was SIGNOFF OPEN: the
 two rows still missed (load_z2 and load_z3) stand in `signoff/pending` with
-their best figures and recorded attempts. pae_band is met by 0.2 point at
+their best figures and recorded attempts. pae_band is met by 0.16 point at
 2.7 GHz on the capacitance-only extraction. With the drawn buses' and gate
-resistance added (`make bus-run`) PAE at the band edges is 29.4% and 29.1%,
+resistance added (`make bus-run`) PAE at the band edges is 29.4% and 29.0%,
 and with the bracketing coil laws of `make bracket` the band's least PAE is
-29.3% and 28.9%; both cases stand in `signoff/pending` too (datasheet,
+29.2% and 28.9%; both cases stand in `signoff/pending` too (datasheet,
 sections 12.2 and 13).
 The column Where names the worst case by its corner, its carrier frequency in Hz
 and, where it is not the rated 0 dBm, its input power. The drawn cells' own
@@ -118,6 +118,7 @@ Longer runs are make targets whose results are committed under `doc/`:
 | `make waveforms`   | drain waveforms and harmonics of the datasheet |
 | `make cpu`         | CPU time of each step, `doc/cpu_time.rst` |
 | `make tables`      | datasheet tables of the last whole sign-off run |
+| `make edges`       | enable and disable edges with the carrier applied at fast_cold and slow_cold, from the last whole sign-off run, `doc/edges.png` |
 
 The band search (`scripts/band_search.py`, the carrier at the band edges for
 candidate values of the matching passives) and the attempt runs
