@@ -62,13 +62,14 @@ def main(spec, png):
         axes[1, 1].plot(t_ns, run[edges.DRIVER_BIAS], color=colour, linewidth=1, linestyle="--",
                         label=f"VBD, {corner}")
         period_ns, supply = period_trace(t, edges.supply_current(run), t_edge)
-        axes[2, 1].semilogy(period_ns, np.clip(supply, 1e-9, None) * 1e6, color=colour,
+        axes[2, 1].semilogy(period_ns, np.clip(supply, 1e-8, None) * 1e6, color=colour,
                             linewidth=1, label=corner)
 
     axes[0, 0].axhline(2.2, color="grey", linewidth=0.6, linestyle=":")
     axes[0, 1].axhline(2.2, color="grey", linewidth=0.6, linestyle=":")
     axes[2, 1].axhline(edges.SLEEP_A * 1e6, color="grey", linewidth=0.6, linestyle=":")
     axes[2, 1].axvline(300, color="grey", linewidth=0.6, linestyle=":")
+    axes[2, 1].set_ylim(1e-2, None)
 
     axes[0, 0].set_title("EN rising", fontsize=9)
     axes[0, 1].set_title("EN falling", fontsize=9)
@@ -82,9 +83,9 @@ def main(spec, png):
             axes[row, column].grid(True, linewidth=0.3)
             axes[row, column].legend(fontsize=6, loc="best")
 
-    figure.suptitle("+3 dBm at 2.4 GHz: enable_edge and disable_edge benches of the last whole "
-                    "sign-off run, extracted power stage and driver, rest schematic; supply "
-                    "current averaged over carrier periods", fontsize=8)
+    figure.suptitle("+3 dBm at 2.4 GHz: enable_edge and disable_edge testbenches of the last whole "
+                    "sign-off run,\nextracted power stage and driver, rest schematic; supply "
+                    "current averaged over carrier periods; rows dotted", fontsize=8)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 
