@@ -1135,41 +1135,47 @@ model            a command (benches/model.py): AC gain and a stepped-amplitude
 ===============  ==============================================================
 
 The figures of sections 5 and 7 to 11, the open rows' best figures in
-section 12 and the driver currents of section 12.5 come from the sign-off
-run ``signoff run signoff/ccf_pa.toml`` on commit 6e28809 of 2026-12-21,
-whose tree differed from the commit in comments and documents only, and
-those of section 13 from ``signoff run signoff/power_stage.toml`` and
-``signoff run signoff/driver.toml`` in the same run (SIGNOFF PASS each).
-The amplifier's configuration ended SIGNOFF OPEN with every failure on the
-pending list, and every planted fault was caught. ``make signoff`` took
-25 min 34 s of wall time and 173 min of CPU on 8 cores. CI's own script, ``.ci/run``, on a clean clone of
-commit 43cb119 with an empty HOME and no other job on the machine, gave
-the same spec/table.md with the same verdicts in 22 min 15 s and 152 min
-of CPU, and on commit e64043d, whose netlists are the same, in 22 min 10 s
-and 151 min. Both are above the 20 min aimed for and within 180 min of
-CPU. The carrier at tt
-and 2.4 GHz took 114 s of CPU on this design and 119 s on commit 290d2a7,
-run side by side, so the design is not slower than before. The loss table
-(section 12.4), the coil law bracket (section 12.2), the crossings
-(section 14), the buses' resistance runs (section 13) and the typical
-curves (section 6) were made by their make targets on the same tree. The
-attempts of section 12.3 name their own commits.
+section 12 and the driver currents of section 12.5 come from CI's own
+script, ``.ci/run``, on a clean clone of commit 94808ff of 2026-12-21 with
+an empty HOME and no other job on the machine, whose ``signoff run
+signoff/ccf_pa.toml`` ended SIGNOFF OPEN with every failure on the pending
+list and every planted fault caught; those of section 13 come from
+``signoff run signoff/power_stage.toml`` and ``signoff run
+signoff/driver.toml`` in the same run (SIGNOFF PASS each). The run took
+14 min 55 s of wall time and 94 min of CPU on 8 cores, within the 20 min
+aimed for. A ``make signoff`` of the same netlists, whose one difference
+was the text of row enable_driver_on, gave the same figures in 13 min
+34 s and 89 min of CPU. The loss table (section 12.4), the coil law
+bracket (section 12.2), the crossings (section 14), the buses' resistance
+runs (section 13) and the typical curves (section 6) were made by their
+make targets on commit 6677d52, which differs from 94808ff in comments,
+scripts and documents only. The attempts of section 12.3 name their own commits.
 
 The CPU time of one run of each step at tt, measured by ``make cpu`` on
-commit 5e964e4 while other runs loaded the machine, is listed below (a
+commit 8fb0992 with no other job on the machine, is listed below (a
 benchmark, not a timed test). The testbenches run on the extracted core,
-which has a device for every finger and takes about seven times the CPU of
-the schematic.
+which has a device for every finger. Each edge testbench took 123 to
+161 s (enable) and 162 to 200 s (disable) of CPU at each of the four
+corners when the eight ran side by side on the tree of commit 6677d52,
+within 4 min a corner.
 
 .. include:: cpu_time.rst
 
 The whole CI runs, timed with the shell's time around ``.ci/run``, are
-listed below. Every one is above the 20 min aimed for on this machine.
-Running the three configurations side by side and starting the hot fast
-start-up runs first (commit cfe4502) did not shorten the run, because the
-amplifier's configuration alone keeps the eight cores busy, and was
-reverted. Shortening CI with every row kept is left to finding R20 of the
-design review, which is not built yet.
+listed below. Up to commit e64043d every run was above the 20 min aimed
+for on this machine, and running the three configurations side by side
+(commit cfe4502) did not shorten it, because the amplifier's configuration
+alone kept the eight cores busy. Three changes of finding R20 of the design
+review brought it within 20 min with every row kept and two testbenches
+added. The driver's supply mirror in 45 um fingers took the extracted
+driver from 243 to 160 devices, which cut the carrier's CPU at tt from
+69 to 50 s (commits 673048f and 94808ff run side by side). The startup
+testbench runs its 1.1 us record at a 0.5 ns step and repeats only 300 ns
+of it at 50 ps for the idle output, and the supply ramps moved to the
+powerup testbench, which runs at the four corners and not with the
+fourteen mismatch and crossing runs of the start-up rows. One startup run
+at tt took 119 s of CPU before and 34 s now, with 30 s for the powerup
+run, run side by side.
 
 .. include:: ci_time.rst
 

@@ -254,10 +254,11 @@ The findings and their state are listed below.
      - Met at the four corners: driver current 13.7 / 18.8 /
        21.8 / 23.2 mA at slow_cold / slow_hot / tt / fast_cold (12.2 /
        19.2 / 21.6 / 25.2 mA before), and 12.5 / 17.3 / 19.4 / 20.4 mA
-       with the 160 uA reference of R22; driver peak Vds 2.16 V (tt) and
-       2.08 V (fast_cold, +3 dBm), rows driver_vds and
-       driver_vds_overdrive met; psat at slow_cold 13.97 dBm (13.51 dBm
-       before R14). Open at ff, 85 C, 1.98 V: 27.9 mA and 2.26 V, where the
+       with the 160 uA reference of R22, 12.3 / 17.2 / 19.2 / 20.1 mA with
+       the supply mirror of R20; driver peak Vds 2.14 V (tt) and 2.06 V
+       (fast_cold, +3 dBm), rows driver_vds and driver_vds_overdrive met;
+       psat at slow_cold 13.91 dBm (13.51 dBm before R14). Open at ff,
+       85 C, 1.98 V: 27.6 mA and 2.25 V (2.52 V at +3 dBm), where the
        core's PTAT current is highest (crossings, pending).
    * - R15
      - The gate network burns the driver's output (7.1 to 11.4 mW at tt),
@@ -356,7 +357,14 @@ The findings and their state are listed below.
        320 ns after their edges.
      - .ci/run on a clean clone with an empty HOME, timed; CPU table
        (make cpu).
-     - CI_RESULT
+     - Met: .ci/run on a clean clone of commit 94808ff with an empty HOME
+       and no other job took 14 min 55 s and 94 min of CPU (22 min 10 s and
+       151 min on commit e64043d), with every row kept and the two edge
+       testbenches added. One carrier run at tt takes 50 s of CPU against
+       69 s before (run side by side), one startup run 34 s against 119 s,
+       and the edge testbenches 123 to 200 s a corner (within the 4 min
+       asked). The driver cell grew from 128 x 98 to 132 x 128 um and its
+       model current per um is 0.8 to 1.5% lower in the wide fingers.
    * - R21
      - A second loop in the bias or a regulated driver supply would be
        started by nothing that a row reads.

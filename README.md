@@ -33,8 +33,8 @@ curves and the port note.
 ## Results
 
 The table below is `spec/table.md` of the sign-off run `signoff run signoff/ccf_pa.toml`
-on commit 6e28809 (2026-12-21), whose tree differed from the commit in comments
-and documents only. The power stage and the driver are simulated from their
+that CI's `.ci/run` made on a clean clone of commit 94808ff (2026-12-21). The
+power stage and the driver are simulated from their
 extracted layout (capacitance only), the bias, coils and passive blocks from
 their schematic; signoff marks every row "on the schematic" because some blocks
 stay schematic. The EVM rows come from the behavioural model, fitted at each
@@ -53,47 +53,51 @@ SIGNOFF PASS in the same run, and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Saturated output into 50 ohm at 2.4 GHz, extracted core | at least 13 | 13.778 | dBm | slow_hot freq=2400000000.0 | 13.778 | 16.19 | met on the schematic |
-| PAE at saturation, 2.1 to 2.7 GHz, extracted core | at least 30 | 30.202 | % | tt freq=2700000000.0 | 30.202 | 32.899 | met on the schematic |
-| PAE at saturation at 2.4 GHz at every corner, extracted core | at least 22 | 30.074 | % | slow_hot freq=2400000000.0 | 30.074 | 34.892 | met on the schematic |
-| Rollett K, minimum over 0.1 to 8 GHz at quiescent bias | at least 1 | 1.235 |  | slow_cold | 1.235 | 2.0121 | met on the schematic |
-| Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.86598 |  | fast_cold | 0.70954 | 0.86598 | met on the schematic |
-| Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.4771 | V | fast_cold freq=2400000000.0 | 3.3573 | 4.4771 | met on the schematic |
-| DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 97.968 | mW | tt freq=2250000000.0 | 92.219 | 97.968 | met on the schematic |
-| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -31.953 | dB | slow_hot | -32.771 | -31.953 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.174 | dB | tt freq=2400000000.0 | 15.174 | 15.174 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.781 | dB | slow_hot freq=2400000000.0 | 13.781 | 16.193 | met on the schematic |
-| Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.112 | dBm | tt freq=2400000000.0 sample 8 | 15.112 | 15.255 | met on the schematic |
-| PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 32.758 | % | tt freq=2400000000.0 sample 1 | 32.758 | 33.064 | met on the schematic |
-| Enable to power-stage idle current within 10% of its final value | at most 1000 | 176.3 | ns | slow_cold | 100.2 | 176.3 | met on the schematic |
-| Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 183.58 | ns | slow_cold sample 8 | 162.22 | 183.58 | met on the schematic |
-| Model against transistors on output 1 dB compression point | at most 0.5 | 0.066064 | dB | slow_cold | 0.0019954 | 0.066064 | met on the schematic |
-| PAE at saturation at 2.4 GHz, typical corner | at least 40 | 32.899 | % | tt freq=2400000000.0 | 32.899 | 32.899 | missed on the schematic (stretch) |
-| Saturated output at 2.0 and 2.8 GHz | at least 13 | 12.219 | dBm | slow_cold freq=2800000000.0 | 12.219 | 15.5 | missed on the schematic (stretch) |
+| Saturated output into 50 ohm at 2.4 GHz, extracted core | at least 13 | 13.759 | dBm | slow_hot freq=2400000000.0 | 13.759 | 16.175 | met on the schematic |
+| PAE at saturation, 2.1 to 2.7 GHz, extracted core | at least 30 | 30.162 | % | tt freq=2700000000.0 | 30.162 | 32.929 | met on the schematic |
+| PAE at saturation at 2.4 GHz at every corner, extracted core | at least 22 | 30.057 | % | slow_hot freq=2400000000.0 | 30.057 | 34.967 | met on the schematic |
+| Rollett K, minimum over 0.1 to 8 GHz at quiescent bias | at least 1 | 1.2329 |  | slow_cold | 1.2329 | 2.0009 | met on the schematic |
+| Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.86607 |  | fast_cold | 0.70875 | 0.86607 | met on the schematic |
+| Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.467 | V | fast_cold freq=2400000000.0 | 3.3418 | 4.467 | met on the schematic |
+| DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 97.477 | mW | tt freq=2250000000.0 | 91.686 | 97.477 | met on the schematic |
+| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -31.921 | dB | slow_hot | -32.683 | -31.921 | met on the schematic |
+| Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.158 | dB | tt freq=2400000000.0 | 15.158 | 15.158 | met on the schematic |
+| Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.762 | dB | slow_hot freq=2400000000.0 | 13.762 | 16.177 | met on the schematic |
+| Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.059 | dBm | tt freq=2400000000.0 sample 4 | 15.059 | 15.277 | met on the schematic |
+| PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 32.755 | % | tt freq=2400000000.0 sample 9 | 32.755 | 33.042 | met on the schematic |
+| Enable to power-stage idle current within 10% of its final value | at most 1000 | 254.86 | ns | slow_cold | 139.28 | 254.86 | met on the schematic |
+| Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 260.02 | ns | slow_cold sample 4 | 247.02 | 260.02 | met on the schematic |
+| Model against transistors on output 1 dB compression point | at most 0.5 | 0.060983 | dB | slow_cold | 0.0032408 | 0.060983 | met on the schematic |
+| PAE at saturation at 2.4 GHz, typical corner | at least 40 | 32.929 | % | tt freq=2400000000.0 | 32.929 | 32.929 | missed on the schematic (stretch) |
+| Saturated output at 2.0 and 2.8 GHz | at least 13 | 12.132 | dBm | slow_cold freq=2800000000.0 | 12.132 | 15.453 | missed on the schematic (stretch) |
 | CCF gamma of the drain load at f0, intrinsic plane, typical | at most 0.2 | 0.18115 |  | tt freq=2100000000.0 | 0.033595 | 0.18115 | met on the schematic |
-| CCF gamma of the drain load at f0, intrinsic plane, every corner | at most 0.25 | 0.1987 |  | slow_cold freq=2700000000.0 | 0.00044846 | 0.1987 | met on the schematic |
+| CCF gamma of the drain load at f0, intrinsic plane, every corner | at most 0.25 | 0.1987 |  | slow_cold freq=2700000000.0 | 0.00044847 | 0.1987 | met on the schematic |
 | Second-harmonic load magnitude, intrinsic plane | at most 14 | 23.021 | ohm | fast_cold freq=2100000000.0 | 4.2346 | 23.021 | missed on the schematic |
 | Third-harmonic load magnitude, intrinsic plane | at least 60 | 30.086 | ohm | fast_cold freq=2100000000.0 | 30.086 | 90.658 | missed on the schematic |
 | Quality factor of the coil model at 2.4 GHz | at least 9.9, at most 10.1 | 9.9998 |  | tt | 9.9998 | 9.9998 | met on the schematic |
 | DC resistance of the coil model against its 2.4 GHz ESR | at most 5 | 2 | % | tt | 2 | 2 | met on the schematic |
 | Real part of the admittance into the power-stage gate, 0.1 to 8 GHz | at least 0 | 1.0484 | mS | fast_cold | 1.0484 | 1.4137 | met on the schematic |
-| Peak drain-source voltage of the driver device at the rated drive | at most 2.2 | 2.1578 | V | tt freq=2100000000.0 | 1.4675 | 2.1578 | met on the schematic |
-| Peak drain-source voltage of the driver device over ten mismatch samples | at most 2.2 | 2.1531 | V | tt freq=2400000000.0 sample 1 | 2.0764 | 2.1531 | met on the schematic |
-| Peak gate-drain voltage of the driver device at the rated drive | at most 2.2 | 1.7469 | V | slow_hot freq=2100000000.0 | 1.2467 | 1.7469 | met on the schematic |
-| Peak drain-source voltage of the power device at +3 dBm input | at most 5 | 4.4795 | V | fast_cold freq=2400000000.0 pin_dbm=3 | 4.3937 | 4.4795 | met on the schematic |
-| Peak drain-source voltage of the driver device at +3 dBm input | at most 2.2 | 2.0847 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.8227 | 2.0847 | met on the schematic |
-| Peak gate-drain voltage of the driver device at +3 dBm input | at most 2.2 | 1.977 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.6378 | 1.977 | met on the schematic |
-| Compression at the rated drive, 2.4 GHz, defines saturation | at least 2 | 7.171 | dB | tt freq=2400000000.0 | 7.171 | 7.171 | met on the schematic |
-| Output change between the last two windows of ten periods | at most 0.05 | 0.0068506 | dB | fast_cold freq=2400000000.0 | 0.0017228 | 0.0068506 | met on the schematic |
-| Peak drain current of the power device at the rated drive | at most 150 | 97.528 | mA | fast_cold freq=2400000000.0 | 64.494 | 97.528 | met on the schematic |
-| DC current of the power stage at the rated drive | at most 50 | 32.503 | mA | fast_cold freq=2400000000.0 | 22.9 | 32.503 | met on the schematic |
+| Peak drain-source voltage of the driver device at the rated drive | at most 2.2 | 2.1433 | V | tt freq=2100000000.0 | 1.4547 | 2.1433 | met on the schematic |
+| Peak drain-source voltage of the driver device over ten mismatch samples | at most 2.2 | 2.1555 | V | tt freq=2400000000.0 sample 10 | 2.0329 | 2.1555 | met on the schematic |
+| Peak gate-drain voltage of the driver device at the rated drive | at most 2.2 | 1.7414 | V | slow_hot freq=2100000000.0 | 1.242 | 1.7414 | met on the schematic |
+| Peak drain-source voltage of the power device at +3 dBm input | at most 5 | 4.4671 | V | fast_cold freq=2400000000.0 pin_dbm=3 | 4.3804 | 4.4671 | met on the schematic |
+| Peak drain-source voltage of the driver device at +3 dBm input | at most 2.2 | 2.0617 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.8003 | 2.0617 | met on the schematic |
+| Peak gate-drain voltage of the driver device at +3 dBm input | at most 2.2 | 1.9654 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.6285 | 1.9654 | met on the schematic |
+| Compression at the rated drive, 2.4 GHz, defines saturation | at least 2 | 7.1776 | dB | tt freq=2400000000.0 | 7.1776 | 7.1776 | met on the schematic |
+| Output change between the last two windows of ten periods | at most 0.05 | 0.0067765 | dB | fast_cold freq=2400000000.0 | 0.0017286 | 0.0067765 | met on the schematic |
+| Peak drain current of the power device at the rated drive | at most 150 | 97.224 | mA | fast_cold freq=2400000000.0 | 63.841 | 97.224 | met on the schematic |
+| DC current of the power stage at the rated drive | at most 50 | 32.478 | mA | fast_cold freq=2400000000.0 | 22.784 | 32.478 | met on the schematic |
 | Average output of the EVM signal, 4 dBm unless the model saturates below it | at least 3.99 | 4 | dBm | tt | 4 | 4 | met on the schematic |
-| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -10.866 | dBm | slow_hot | -12.433 | -10.866 | met on the schematic |
-| Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 85.773 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 52.86 | 85.773 | met on the schematic |
-| Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 33.464 | ns | slow_cold | 0 | 33.464 | met on the schematic |
+| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -10.855 | dBm | slow_hot | -12.422 | -10.855 | met on the schematic |
+| Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 169.71 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 149.21 | 169.71 | met on the schematic |
+| Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 101.34 | ns | slow_cold | 0 | 101.34 | met on the schematic |
 | Idle current settled after a 100 us supply ramp with EN tied high | at most 1000 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Output at quiescent bias after enable, no oscillation | at most -60 | -166.99 | dBm | tt | -166.99 | -166.99 | met on the schematic |
-| Supply current with EN low | at most 10 | 0.0082619 | uA | slow_hot | 0.00063496 | 0.0082619 | met on the schematic (stretch) |
+| Output at quiescent bias after enable, no oscillation | at most -60 | -142.12 | dBm | slow_hot | -166.99 | -142.12 | met on the schematic |
+| Peak driver drain-source voltage through the enable edge at +3 dBm | at most 2.2 | 2.0714 | V | tt | 1.4813 | 2.0714 | met on the schematic |
+| Peak power-device drain-source voltage through the enable edge at +3 dBm | at most 5 | 4.5483 | V | fast_cold | 3.4149 | 4.5483 | met on the schematic |
+| VDD current over the last ten periods, 250 ns after the enable edge | at least 10 | 12.869 | mA | slow_cold | 12.869 | 20.745 | met on the schematic |
+| EN falling to a supply current under 10 uA, averaged over carrier periods, at +3 dBm | at most 300 | 65.833 | ns | slow_hot | 29.583 | 65.833 | met on the schematic |
+| Supply current with EN low | at most 10 | 0.0079516 | uA | slow_hot | 0.00045974 | 0.0079516 | met on the schematic (stretch) |
 
 ## Use
 
