@@ -51,10 +51,10 @@ xmst  PG  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.5  ad=0.174 as=0.1
 * mirror near its final current.
 xmxp  XB  X   VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ X inverted
 xmxn  XB  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmkc  KD  XB  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ charges KD within 2 ns of the kick
+xmkc  KD  XB  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ charges KD while the kick is on
 xckd  KD  VSS             sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                                   $ 0.8 pF
 xrkd  KD  VSS VSS         sky130_fd_pr__res_high_po_0p35 l=60                                                     $ 67 kohm, 54 ns with xckd
-xmnk  VBD KD  VSS VSS sky130_fd_pr__nfet_01v8      w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ sinks xmpd's kick current of up to 5 mA
+xmnk  VBD KD  VSS VSS sky130_fd_pr__nfet_01v8      w=10   l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ sinks the kick current of xmpd
 
 * sleep clamps
 xmpe  PG  EN  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ every mirror pfet off

@@ -288,7 +288,8 @@ The findings and their state are listed below.
      - high
      - The start-up kick pulls PG to about 0.45 V until the core's NA node
        has charged, and the core relaxes for 30 to 100 ns after it, so xmpd
-       fed up to 5 mA into VBD. VBD is now held at VSS by xmnk from the
+       fed VBD with several times its current. VBD is now held at VSS by
+       xmnk from the
        kick's start until about 60 ns after it ends (KD charged by xmkc
        while the kick is on, discharged by xrkd into xckd). A shorter kick,
        a kick into NA and a weaker kick device were run on the schematic

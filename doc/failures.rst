@@ -424,7 +424,6 @@ record file and wants three different records. The records of the
 harmonic-load attempts were written into doc/attempts, and the rows now
 name them and the coil law bracket.
 
-
 43. Driver over its rating through the enable edge
 --------------------------------------------------
 
@@ -432,12 +431,13 @@ With +3 dBm applied at 2.4 GHz, EN rising took the driver's drain to
 3.46 V at fast_cold and 2.60 V at slow_cold, and VBD to 1.57 V against its
 final 0.97 V (enable_edge testbench on commit 673048f, extracted core).
 The start-up kick pulls PG to about 0.45 V until the core's large NA node
-has charged, and the core then relaxes for 30 to 100 ns, so xmpd fed up to
-5 mA into VBD and the driver's supply mirror ran at three times its
-current. Shortening the kick (release on the core alone, or a kick into
-NA) lengthened start-up at slow_cold to 750 ns and still left 3.7 V at
-fast_cold, and a weaker kick device never started the core within 250 ns
-at slow_cold (schematic runs). VBD is now held at VSS from the kick's start
+has charged, and the core then relaxes for 30 to 100 ns, so xmpd fed VBD
+with several times its current and the driver's supply mirror ran at three
+times its current. On the schematic, releasing the kick on the core alone
+still left 3.7 V at fast_cold, a kick into NA held fast_cold to 2.2 V but
+lengthened start-up at slow_cold to 750 ns, and a weaker kick device (l of
+1 to 4 um) left 2.7 to 3.4 V at fast_cold or did not start the core within
+250 ns at slow_cold. VBD is now held at VSS from the kick's start
 until about 60 ns after it ends (xmkc, xckd, xrkd, xmnk in the bias), and
 the driver's drain peaks at its steady-state value, 2.07 V at tt.
 
