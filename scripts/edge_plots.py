@@ -34,36 +34,33 @@ def period_trace(t, x, t_edge):
     return (ends - 0.5 / edges.FREQ - t_edge) * 1e9, means
 
 
+def plot_edge(column, run, t_edge, corner, colour, log_current):
+    """Driver drain, VDRV and VBD, and the period-averaged supply current."""
+    t_ns = (run["time"] - t_edge) * 1e9
+    column[0].plot(t_ns, run[edges.DRIVER_DRAIN], color=colour, linewidth=0.3, label=corner)
+    column[1].plot(t_ns, run[edges.DRIVER_SUPPLY], color=colour, linewidth=1,
+                   label=f"VDRV, {corner}")
+    column[1].plot(t_ns, run[edges.DRIVER_BIAS], color=colour, linewidth=1, linestyle="--",
+                   label=f"VBD, {corner}")
+    period_ns, supply = period_trace(run["time"], edges.supply_current(run), t_edge)
+    if log_current:
+        column[2].semilogy(period_ns, np.clip(supply, 1e-8, None) * 1e6, color=colour,
+                           linewidth=1, label=corner)
+    else:
+        column[2].plot(period_ns, supply * 1e3, color=colour, linewidth=1, label=corner)
+
+
 def main(spec, png):
     figure, axes = plt.subplots(3, 2, figsize=(9, 6.4), sharex="col")
 
     for corner, colour in CORNERS:
-        # enable
         run = load(spec, "enable_edge", corner)
-        t = run["time"]
-        t_edge = edges.crossing_time(t, run[edges.EN], 0.5 * run[edges.EN][-1])
-        t_ns = (t - t_edge) * 1e9
-        axes[0, 0].plot(t_ns, run[edges.DRIVER_DRAIN], color=colour, linewidth=0.3, label=corner)
-        axes[1, 0].plot(t_ns, run[edges.DRIVER_SUPPLY], color=colour, linewidth=1,
-                        label=f"VDRV, {corner}")
-        axes[1, 0].plot(t_ns, run[edges.DRIVER_BIAS], color=colour, linewidth=1, linestyle="--",
-                        label=f"VBD, {corner}")
-        period_ns, supply = period_trace(t, edges.supply_current(run), t_edge)
-        axes[2, 0].plot(period_ns, supply * 1e3, color=colour, linewidth=1, label=corner)
+        t_edge = edges.crossing_time(run["time"], run[edges.EN], 0.5 * run[edges.EN][-1])
+        plot_edge(axes[:, 0], run, t_edge, corner, colour, log_current=False)
 
-        # disable
         run = load(spec, "disable_edge", corner)
-        t = run["time"]
-        t_edge = edges.falling_time(t, run[edges.EN], 0.5 * run[edges.EN][0])
-        t_ns = (t - t_edge) * 1e9
-        axes[0, 1].plot(t_ns, run[edges.DRIVER_DRAIN], color=colour, linewidth=0.3, label=corner)
-        axes[1, 1].plot(t_ns, run[edges.DRIVER_SUPPLY], color=colour, linewidth=1,
-                        label=f"VDRV, {corner}")
-        axes[1, 1].plot(t_ns, run[edges.DRIVER_BIAS], color=colour, linewidth=1, linestyle="--",
-                        label=f"VBD, {corner}")
-        period_ns, supply = period_trace(t, edges.supply_current(run), t_edge)
-        axes[2, 1].semilogy(period_ns, np.clip(supply, 1e-8, None) * 1e6, color=colour,
-                            linewidth=1, label=corner)
+        t_edge = edges.falling_time(run["time"], run[edges.EN], 0.5 * run[edges.EN][0])
+        plot_edge(axes[:, 1], run, t_edge, corner, colour, log_current=True)
 
     axes[0, 0].axhline(2.2, color="grey", linewidth=0.6, linestyle=":")
     axes[0, 1].axhline(2.2, color="grey", linewidth=0.6, linestyle=":")
