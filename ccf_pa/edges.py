@@ -64,6 +64,11 @@ def sleep_time_ns(t, current, t_edge, f0, limit=SLEEP_A):
     returned is the record's length after the edge and reached is False.
     """
     ends, means = period_means(t, current, t_edge, f0)
+    return sleep_time_ns_of_means(ends, means, t_edge, limit)
+
+
+def sleep_time_ns_of_means(ends, means, t_edge, limit=SLEEP_A):
+    """sleep_time_ns on period means already taken."""
     over = np.nonzero(means >= limit)[0]
     if over.size == 0:
         return 0.0, True
@@ -115,8 +120,8 @@ def disable(folder, f0=FREQ):
     vdd = traces[EN][0]
     t_edge = falling_time(t, traces[EN], 0.5 * vdd)
     current = supply_current(traces)
-    off_ns, reached = sleep_time_ns(t, current, t_edge, f0)
     ends, means = period_means(t, current, t_edge, f0)
+    off_ns, reached = sleep_time_ns_of_means(ends, means, t_edge)
     before = window_mean(t, current, t_edge - FINAL_PERIODS / f0, t_edge)
     return {
         "off_ns": off_ns,
