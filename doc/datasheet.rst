@@ -374,11 +374,12 @@ length. The figures of the run of section 5 are listed below.
 .. include:: tables/edges.rst
 
 Through the enable edge the driver's drain peaks at its steady-state value
-at +3 dBm (2.09 V at tt in the carrier testbench, commit 673048f), and
+at +3 dBm (2.09 V at tt in the carrier testbench, commit 673048f, extracted), and
 the peaks of VBD and VDRV are within 2.5% of their final values. Before the hold the same
 testbench read 3.46 V at fast_cold and 2.60 V at slow_cold with VBD at
-1.57 V (commit 673048f). After EN falls the supply lets go in 30 to 66 ns;
-before the clamp on PREF it still drew 112 to 114 uA 350 ns after the edge.
+1.57 V (commit 673048f, extracted). After EN falls the supply lets go in 30 to 66 ns;
+before the clamp on PREF it still drew 112 to 114 uA 350 ns after the edge
+(commit 673048f, extracted).
 Both edges are plotted below at fast_cold and slow_cold from the same run
 (``make edges``); the supply current is averaged over carrier periods.
 
@@ -1194,4 +1195,4 @@ search and the attempt runs (section 12.3), the carrier with the buses'
 resistance (section 13),
 the typical curves (section 6) and the CPU table (section 16). What was not run is listed at the end of section 5. The design
 failures met on the way, with their causes and fixes, are in the document
-ccf_pa design failures, entries 1 to 44.
+ccf_pa design failures, entries 1 to 45.

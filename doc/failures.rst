@@ -437,7 +437,9 @@ times its current. On the schematic, releasing the kick on the core alone
 still left 3.7 V at fast_cold, a kick into NA held fast_cold to 2.2 V but
 lengthened start-up at slow_cold to 750 ns, and a weaker kick device (l of
 1 to 4 um) left 2.7 to 3.4 V at fast_cold or did not start the core within
-250 ns at slow_cold. VBD is now held at VSS from the kick's start
+250 ns at slow_cold. A hold of VBD on the kick node alone, and one that
+released a fixed RC delay after EN, both let VBD go while PG was still
+low (2.5 to 3.2 V at fast_cold, schematic). VBD is now held at VSS from the kick's start
 until about 60 ns after it ends (xmkc, xckd, xrkd, xmnk in the bias), and
 the driver's drain peaks at its steady-state value, 2.07 V at tt.
 
@@ -452,3 +454,12 @@ diode's own falling subthreshold current charged the mirror's gate, and
 was still 1 V below VDD at fast_cold, so xmps fed the driver through its
 own feedback resistor. A pfet on EN now ties PREF to VDD in sleep, and the
 supply current falls under 10 uA within 30 to 66 ns.
+
+45. Wide supply mirror row too far from its taps
+------------------------------------------------
+
+The supply mirror redrawn in 45 um fingers failed Magic's LU.3 rule at 17
+places: in a row 48 um tall, the p-diffusion in the middle of the row lay
+more than 15 um from the n-tap ring (first sign-off of the redrawn driver,
+signoff/driver.toml). Two n-tap columns now stand beside the
+diode and its dummies, one on each side, and the cell is DRC clean.
