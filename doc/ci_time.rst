@@ -10,4 +10,6 @@ cfe4502  configurations side by side, hot fast start-up row first        22 min 
 43cb119  retuned band, larger bias core, gate fixture on its own VG      22 min 15 s  152
 e64043d  documents, comments and the band search's runner                22 min 10 s  151
 94808ff  edge testbenches, driver mirror in wide fingers, split startup  14 min 55 s  94
+8af0611  documents, comments and the edge plot's script                  13 min 14 s  81
+03a2d97  edge figures through post.py, documents                         11 min 27 s  71
 =======  ==============================================================  ===========  =========

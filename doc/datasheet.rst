@@ -1144,7 +1144,9 @@ list and every planted fault caught; those of section 13 come from
 ``signoff run signoff/power_stage.toml`` and ``signoff run
 signoff/driver.toml`` in the same run (SIGNOFF PASS each). The run took
 14 min 55 s of wall time and 94 min of CPU on 8 cores, within the 20 min
-aimed for. A ``make signoff`` of the same netlists, whose one difference
+aimed for. CI on later commits with the same netlists and figures took
+13 min 14 s (81 min) and 11 min 27 s (71 min), so the wall time of one
+design moves by about 3 min between runs. A ``make signoff`` of the same netlists, whose one difference
 was the text of row enable_driver_on, gave the same figures in 13 min
 34 s and 89 min of CPU. The loss table (section 12.4), the coil law
 bracket (section 12.2), the crossings (section 14), the buses' resistance
