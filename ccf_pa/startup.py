@@ -11,7 +11,7 @@ import numpy as np
 # source resistor (about 70 mV at tt). A core left in its zero state shows
 # leakage only, well below a millivolt. The power-stage current must also end
 # above a floor, which a mirror that is open or never reaches VG misses. It has
-# no upper bound, because the hot fast crossings idle at 13 to 15 mA.
+# no upper bound, because the hot fast crossings idle at 16 to 18 mA.
 CORE_STARTED_V = 10e-3
 IDLE_FLOOR_A = 1.0e-3
 

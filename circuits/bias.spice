@@ -2,18 +2,22 @@
 * bias.spice  Constant-gm bias with enable and start-up
 * ==============================================================================
 * Each idle current is retuned by one multiplier. At tt a unit of xmpg gives
-* about 0.3 mA in the power stage and a unit of xmpd about 0.6 mA in the
+* about 0.25 mA in the power stage and a unit of xmpd about 0.6 mA in the
 * driver. Every mirror unit is a pfet_01v8 w=4 l=1 at about 5 uA.
 *
 * Multiplied devices carry mult equal to m, so that the kit's mismatch model
 * scales with the whole area and not with one unit.
 *
-* The core's nfets have four times, and its resistor 15 times, the area
-* that the currents need. Every mirror copies the core's spread into both
-* idle currents. At the former sizes the driver's current moved by up to
-* 7% over ten mismatch samples at tt. xmsd grows with xmn1, because it
-* must still overcome xmsu at the lower gate voltage, or the kick stays on
-* and sets the currents in place of xrs.
+* The core's nfets have four times the area that the currents need. Every
+* mirror copies the core's spread into both idle currents. At the former
+* sizes the driver's current moved by up to 7% over ten mismatch samples at
+* tt. xmsd grows with xmn1, because it must still overcome xmsu at the lower
+* gate voltage, or the kick stays on and sets the currents in place of xrs.
+*
+* xrs is n+ diffusion, whose +1.4e-3/K (poly: +0.5e-3/K) flattens the
+* core's PTAT current, so the class-A driver keeps the current that the
+* upper band edge needs at -40 C. The kit moves its width with the MOS
+* corner, 3% between ss and ff at 3 um, and gives it no mismatch term.
 *
 * Currents and voltages in the comments are from operating points of this
 * block with its power-stage and driver loads, at tt unless a range over the
@@ -30,7 +34,7 @@ xmp1  PG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16
 xmp2  NA  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4  $ matches xmp1
 xmn1  NA  NA  VSS VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ weak inversion, so the current is PTAT over Rs
 xmn2  PG  NA  NS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=64 mult=64 $ K = 4 against xmn1
-xrs   NS  VSS VSS     sky130_fd_pr__res_high_po_2p85 l=20.5                                                     $ 22 uA a branch at tt
+xrs   NS  VSS VSS     sky130_fd_pr__res_generic_nd w=3 l=62.3                                                $ 22 uA a branch at tt
 
 * start-up
 * The kick stays on until the core runs and VG is close to its final value.
@@ -59,11 +63,15 @@ xmnk  VBD KD  VSS VSS sky130_fd_pr__nfet_01v8      w=10   l=0.15 ad=2.9 as=2.9 p
 * sleep clamps
 xmpe  PG  EN  VDD VDD sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ every mirror pfet off
 xmne  NA  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ core held at zero current
+xmns  NS  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ else NA falling drives NS below VSS
 xmng  VG  ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ empties VG in under 100 ns
 xmnd  VBD ENB VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ driver gate to VSS
 
 * power-stage gate bias
-xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=38 mult=38 $ 10.2 mA idle at tt, 11.3 mA at fast_cold
+* The idle is set for the upper band edge, where the driver saturates and a
+* wider conduction angle gives more output from the same gate swing. Rollett
+* K near 1.8 GHz at the cold corners bounds it.
+xmpg  VG  PG  VDD VDD sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56 mult=56 $ 14.3 mA idle at tt, 10.8 to 15.6 mA over the corners
 xcg   VG  VSS             sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2 mult=2                                                $ 2.5 pF, 27 ohm at 2.4 GHz, small against Rg
 
 * driver gate bias

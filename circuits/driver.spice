@@ -37,8 +37,8 @@ xdum  VSS  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10
 
 * drain supply, 1:126 pfet mirror
 * The carrier testbench at 2.4 GHz, on the extracted layout with a 160 uA
-* reference, gives a driver current of 12.5 mA at slow_cold, 17.3 mA at
-* slow_hot, 19.4 mA at tt and 20.4 mA at fast_cold (+3 dBm). EN low empties
+* reference, gives a driver current of 13.6 mA at slow_cold, 17.1 mA at
+* slow_hot, 19.2 mA at tt and 20.2 mA at fast_cold (+3 dBm). EN low empties
 * VBD, so the mirror and the driver carry no current in sleep.
 * The fingers of xmps are three times as wide as xmpr, and both widths are in
 * the model bin of w 7 to 100 um at l=0.5. The model still gives the wide

@@ -11,10 +11,10 @@
 * 0.1 nH more lowers Rollett K near 1.8 GHz at slow_cold by about 0.03 with
 * a coil of Q 10 at every frequency.
 xld   VDD_PA D      coil l=2.5n
-* The bypass keeps the feed coil's f0 current out of the damping resistor,
-* which took 1.4 mW at 2.1 GHz behind 40 pF. Each 10 pF more lowers Rollett
-* K near 1.8 GHz at slow_cold by about 0.025 with the same coil.
-xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=29.69 l=29.69 m=28 mult=28       $ 50 pF bypass
+* The bypass keeps the feed coil's f0 current out of the damping resistor.
+* Each 10 pF less costs about 0.25 point of PAE at 2.1 GHz and raises
+* Rollett K near 1.8 GHz at slow_cold by about 0.03 with the same coil.
+xcbp  VDD_PA VSS    sky130_fd_pr__cap_mim_m3_1 w=29.39 l=29.39 m=24 mult=24       $ 42 pF bypass
 
 * series resonance at 2f0
 xl2   D      N2     coil l=1.85n

@@ -463,3 +463,39 @@ places: in a row 48 um tall, the p-diffusion in the middle of the row lay
 more than 15 um from the n-tap ring (first sign-off of the redrawn driver,
 signoff/driver.toml). Two n-tap columns now stand beside the
 diode and its dummies, one on each side, and the cell is DRC clean.
+
+46. Output below 13 dBm at the upper band edge, slow_cold
+---------------------------------------------------------
+
+At slow_cold and 2.7 GHz the output was 12.68 dBm, and 12.93 dBm at
+ff, 85 C, 1.62 V with the passives high (carrier testbench on commit
+80a47aa, extracted core), where row psat judged 2.4 GHz only. The traces
+show the driver saturated, not the power stage: the driver's drain swung
+from 0.06 to 1.46 V about its 0.76 V DC level at 12.3 mA, so its swing was
+bounded both by its class-A current and by its self-biased DC level, and
+the gate got 0.76 V at f0 against 0.89 V at 2.4 GHz. The power device's
+drain stayed above 0.64 V, clear of its knee. More input did not help,
+because an overdriven input lowers the driver's DC level (12.35 dBm at
++3 dBm). Nine percent more driver current gave +0.42 dB there, while the
+output network's passives moved it by 0.04 dB at most. The PTAT core over
+a poly resistor starved the driver at -40 C with the resistors high; at
+ff, 85 C the driver's low Vgs set a low DC level instead. Tried and
+dropped: a driver reference flat over supply (its mirror pair at
+20/1 um) gave the ss, 85 C, low-passives crossing 14% more driver current
+(operating point, schematic); output network capacitors 5% smaller cost
+0.7 point of PAE at 2.1 GHz, tt; the diffusion core resistor alone took
+the ff, 85 C case to 12.82 dBm (both extracted).
+The core's resistor is now n+ diffusion, the power stage idles at
+14.3 mA (56 mirror units in place of 38), and the input coil (5.2 nH) and
+a smaller supply bypass (42 pF) give back the Rollett K that the idle took.
+
+47. Core source node driven below VSS at the disable edge
+---------------------------------------------------------
+
+With the core's resistor in n+ diffusion, the disable_edge testbench
+stopped with "timestep too small" at every corner, 2 ns after EN fell
+(extracted core). As the sleep clamp pulls NA down, the gate capacitance
+of xmn2 (512 um2) drags NS 0.1 V below VSS, because only the 2.5 kohm
+resistor holds it. The poly resistor took the same swing, but the
+diffusion resistor has a junction to the substrate there. An nfet on ENB
+(xmns) now holds NS at VSS in sleep.

@@ -17,11 +17,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/crossings/crossings.toml"
 CORNERS = ("ss_cold_high_supply", "ff_hot_low_supply", "ff_hot_high_supply",
-           "ff_cold_passives_high", "ss_hot_passives_low")
+           "ff_hot_low_supply_passives_high", "ff_cold_passives_high", "ss_hot_passives_low")
 
 # bench, its --at arguments and the figures that go into the table
 RUNS = (
-    ("carrier", ["freq=2.4e9", "pin_dbm=0"], ("pout_dbm", "pae_pct", "vds_peak_v", "driver_vds_peak_v")),
+    ("carrier", ["freq=2.1e9,2.4e9,2.7e9", "pin_dbm=0"],
+     ("pout_dbm", "pae_pct", "vds_peak_v", "driver_vds_peak_v", "idd_driver_dc_ma")),
     ("network", ["freq=2.1e9,2.4e9,2.7e9"], ("gamma", "z2_ohm", "z3_ohm")),
     ("startup", [], ("on_ns", "idle_ma", "rfout_idle_dbm")),
     ("stability", [], ("k_min", "gate_g_min_ms")),

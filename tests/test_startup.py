@@ -126,11 +126,11 @@ def test_settling_below_the_floor_gives_run_length(level):
 
 
 def test_hot_fast_idle_is_a_start():
-    # 14.8 mA, as the ff, 85 C crossings idle
+    # 18.1 mA, as the ff, 85 C, high-supply crossing idles
     t = record()
     tau = 30e-9
 
-    on_ns = on_time_ns(t, exponential(t, tau, level=14.8e-3), EDGE, core_running(t))
+    on_ns = on_time_ns(t, exponential(t, tau, level=18.1e-3), EDGE, core_running(t))
 
     assert on_ns == pytest.approx(tau * math.log(10) * 1e9, rel=1e-3)
 
