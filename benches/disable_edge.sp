@@ -3,7 +3,7 @@ disable_edge: whole PA, EN falling with the carrier still at RFIN
 * disable_edge.sp  Disable edge with the carrier applied
 * ==============================================================================
 * In sleep the carrier still swings the supply lead's current by about
-* 50 uA peak, so the post script averages the supply current over whole
+* 60 uA peak, so the post script averages the supply current over whole
 * carrier periods. The record runs 20 ns past the 300 ns row.
 
 .param freq     = 2.4e9

@@ -42,7 +42,7 @@ xrs   NS  VSS VSS     sky130_fd_pr__res_generic_nd w=3 l=62.3                   
 * while the core is still off.
 xmsu  X   ENB VDD VDD sky130_fd_pr__pfet_01v8      w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ 1.6 to 5 uA, lost to xmsd and xmsv once the core runs
 xmsd  X   NA  XS  VSS sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  mult=8  $ conducts only once the core runs, half of xmn1
-xmsv  XS  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58               $ tracks the power-stage replica, trips 0.08 to 0.21 V below the final VG
+xmsv  XS  VG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58               $ tracks the power-stage replica, trips 0.18 to 0.37 V below the final VG
 xmse  X   ENB VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ holds the kick off in sleep
 xmst  PG  X   VSS VSS sky130_fd_pr__nfet_01v8      w=0.6  l=0.5  ad=0.174 as=0.174 pd=1.78 ps=1.78               $ pulls PG to 0.17 to 0.35 V while X is high
 

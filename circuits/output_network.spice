@@ -5,7 +5,7 @@
 .subckt output_network D RFOUT VDD_PA VSS
 
 * drain feed, parallel resonance with Cds at 2f0
-* Ld sits above the 1.7 nH that resonates the extracted drain (0.64 pF at
+* Ld sits above the 1.8 nH that resonates the extracted drain (0.61 pF at
 * tt in the carrier's fixture) at 2f0, which moves the load at 2.1 GHz
 * toward the centre's. Each
 * 0.1 nH more lowers Rollett K near 1.8 GHz at slow_cold by about 0.03 with

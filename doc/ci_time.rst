@@ -1,4 +1,4 @@
-.. Timed runs of .ci/run, each on a clean clone with an empty HOME and no other job on the machine.
+.. Timed runs of .ci/run, each on a clean clone with an empty HOME. The last two ran side by side on a third machine, every earlier one alone.
 
 =======  ==============================================================  ===========  =========
 Commit   Change against the run above                                    Wall         CPU (min)
@@ -12,4 +12,6 @@ e64043d  documents, comments and the band search's runner                22 min 
 94808ff  edge testbenches, driver mirror in wide fingers, split startup  14 min 55 s  94
 8af0611  documents, comments and the edge plot's script                  13 min 14 s  81
 03a2d97  edge figures through post.py, documents                         11 min 27 s  71
+80a47aa  documents; third machine, side by side with the run below       15 min 4 s   56
+4910eeb  row psat_band, diffusion core resistor, idle, input coil        15 min 8 s   57
 =======  ==============================================================  ===========  =========

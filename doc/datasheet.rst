@@ -7,7 +7,7 @@ ccf_pa: 2.4 GHz continuous class-F PA, SKY130
 
 ccf_pa is a single-ended 2.4 GHz power amplifier for the transmitter of a
 low-power SKY130 transceiver. It gives 13 dBm or more into 50 ohm from 2.1
-to 2.7 GHz at every corner. A resistive-feedback common-source driver on
+to 2.7 GHz at every corner (row psat_band). A resistive-feedback common-source driver on
 nfet_01v8 drives an 800 um common-source power device on nfet_g5v0d10v5
 through a high-pass L-match interstage. The drain sees a series-parallel
 harmonic-tuned load: Ld resonates with the drain capacitance Cds at 2f0,
@@ -48,18 +48,19 @@ Port    Direction  Level                            Function
 RFIN    input      50 ohm, DC-blocked, -20 to       carrier input; 0 dBm available is the
                    +3 dBm available                 rated drive
 RFOUT   output     50 ohm load, DC-blocked          output, 13 dBm or more at the rated drive
+                                                    from 2.1 to 2.7 GHz at every corner
 EN      input      static CMOS level, 0 V or VDD    high: amplifier on; low: sleep
 VDD     supply     1.62 to 1.98 V, 20 mA at tt      driver and bias
-                   (13 to 21 mA over the corners)
-VDD_PA  supply     1.9 to 2.3 V, 10.1 mA idle and   power-stage drain through Ld
-                   29 mA at the rated drive at tt
-                   (25 to 33 mA over the corners)
+                   (14 to 21 mA over the corners)
+VDD_PA  supply     1.9 to 2.3 V, 14.3 mA idle and   power-stage drain through Ld
+                   30 mA at the rated drive at tt
+                   (26 to 34 mA over the corners)
 VSS     ground                                      common ground and substrate
 ======  =========  ===============================  ===========================================
 
 EN is driven through 100 ohm in every testbench; its switching threshold
 was not characterised. In sleep the supplies draw 0.008 uA at most at the
-four corners, and up to 0.04 uA at the fast, hot crossings (startup
+four corners, and up to 0.09 uA at the fast, hot crossings (startup
 testbench of the sign-off run). The input match was designed for the driver's gate
 at the rated drive, and the input return loss was not measured.
 
@@ -77,8 +78,8 @@ coil is lumped with a Q of 10 at 2.4 GHz (section 7).
                                |                                     |
                              24 nH                                   +-------+---------------+
                                |                                     |       |               |
-   RFIN --||--UUU--[driver]----+ DRV --||--+-- G --[power_stage]-- D   Ld    50 pF      2 ohm, 100 pF
-         9 pF 4 nH  (drawn)         7.2 pF |        (drawn)        |  2.5 nH  to VSS     to VSS
+   RFIN --||--UUU--[driver]----+ DRV --||--+-- G --[power_stage]-- D   Ld    42 pF      2 ohm, 100 pF
+         9 pF 5.2 nH (drawn)        7.2 pF |        (drawn)        |  2.5 nH  to VSS     to VSS
                                            |                       |    |
                                         2.35 nH                    +----+
                                            |                       |
@@ -98,7 +99,7 @@ holds each.
 Block           Part             Value                       Kit device or model
 ==============  ===============  ==========================  ==========================================
 input_match     DC block         9 pF                        5 x cap_mim_m3_1 30 x 30 um
-input_match     series coil      4 nH                        lumped coil, Q 10
+input_match     series coil      5.2 nH                      lumped coil, Q 10
 interstage      drain feed       24 nH                       lumped coil, Q 10
 interstage      series C         7.2 pF                      4 x cap_mim_m3_1 29.81 x 29.81 um
 interstage      gate coil        2.35 nH                     lumped coil, Q 10
@@ -107,15 +108,16 @@ output_network  Ld               2.5 nH                      lumped coil, Q 10
 output_network  L2, C2           1.85 nH, 0.59 pF            coil; cap_mim_m3_1 17.07 x 17.07 um
 output_network  match            0.7 nH, 0.28 pF, 1.5 pF,    coils; cap_mim_m3_1 11.64 and 27.2 um
                                  2.05 nH
-output_network  supply bypass    50 pF                       28 x cap_mim_m3_1 29.69 x 29.69 um
+output_network  supply bypass    42 pF                       24 x cap_mim_m3_1 29.39 x 29.39 um
 output_network  lead damper      2 ohm and 100 pF            res_generic_nd; 55 x cap_mim_m3_1
+bias            core resistor    2.5 kohm                    res_generic_nd 3 x 62.3 um
 bias            VG decoupling    2.5 pF                      cap_mim_m3_1
 bias            VBD hold         0.8 pF with 67 kohm         cap_mim_m3_1 20 x 20 um; res_high_po_0p35
                                                              60 um
 ==============  ===============  ==========================  ==========================================
 
 Every testbench feeds VDD_PA through a 1 nH, 0.1 ohm package lead, and the
-damper holds the lead's ringing against the 50 pF bypass. VDD is fed
+damper holds the lead's ringing against the 42 pF bypass. VDD is fed
 without a lead; a lead on VDD was not simulated. The driver's supply node
 VDRV has 10.8 pF to VSS inside the drawn driver. The transceiver must give
 RFIN a 50 ohm source and RFOUT a 50 ohm load; other loads were not run.
@@ -136,7 +138,7 @@ fast_cold  ff       1.98      2.3         -40    low
 =========  =======  ========  ==========  =====  ==============
 
 The rated drive is 0 dBm of available power at RFIN. At 2.4 GHz and tt
-the gain there is compressed by 7.2 dB from its small-signal value
+the gain there is compressed by 6.9 dB from its small-signal value
 (extracted), so 0 dBm is the saturated condition of every carrier figure.
 
 5. Electrical characteristics
@@ -157,8 +159,8 @@ The carrier figures of the same run at tt across the band, and at
 .. include:: tables/carrier.rst
 
 In the ten mismatch samples of the carrier at tt and 2.4 GHz the output
-lies between 15.06 and 15.28 dBm, PAE between 32.8% and 33.0% and the
-driver's peak Vds between 2.03 and 2.16 V.
+lies between 15.26 and 15.40 dBm, PAE between 33.1% and 33.4% and the
+driver's peak Vds between 2.04 and 2.13 V.
 
 The rows still missed are load_z2 and load_z3. Their best figures and recorded attempts are in
 section 12, and they stand in ``signoff/pending``, which CI prints. The
@@ -183,7 +185,7 @@ section 11) on the commit named in its title.
 .. image:: drive.png
 
 The gain falls steadily from the smallest drive, so the output 1 dB
-compression point (dotted, 9.10 dBm) lies about 6 dB below the saturated
+compression point (dotted, 9.88 dBm) lies about 5.4 dB below the saturated
 output at tt.
 
 6.2 Output and PAE against frequency
@@ -204,10 +206,10 @@ testbench (extracted core) on the commit named in the table.
 The figure shows the drain voltage and the intrinsic drain current
 (rebuilt from its f0, 2f0 and 3f0 content, Cds de-embedded) over two
 periods at 2.1, 2.4 and 2.7 GHz, tt, at the rated drive. Gamma moves from
-+0.18 at 2.1 GHz through +0.03 at 2.4 GHz to -0.11 at 2.7 GHz (network
++0.16 at 2.1 GHz through +0.02 at 2.4 GHz to -0.12 at 2.7 GHz (network
 table of section 8), so these are the ends and the centre of its range at
-tt. Under drive the carrier's own de-embedded loads give gamma of +0.20,
-+0.05 and -0.09 (table below). The figure and the table are made by
+tt. Under drive the carrier's own de-embedded loads give gamma of +0.18,
++0.03 and -0.11 (table below). The figure and the table are made by
 ``make waveforms`` from three carrier runs, extracted.
 
 .. image:: drain_waveforms.png
@@ -221,7 +223,7 @@ The second and third harmonics at RFOUT at the rated drive, from the
 carrier testbench of the sign-off run (section 5), are listed in the first
 carrier table of section 5 for 2.1 to 2.7 GHz at tt, and in the table of
 section 6.2 for 2.0 to 2.8 GHz at tt and slow_hot. The second harmonic lies
-between -31.9 and -18.4 dBc and the third between -28.2 and -21.0 dBc
+between -32.6 and -19.5 dBc and the third between -25.5 and -20.0 dBc
 from 2.1 to 2.7 GHz at tt. The
 output network has no harmonic filter beyond the L2-C2 trap and the match;
 a transceiver that needs lower harmonics must add its own filter.
@@ -235,24 +237,24 @@ every size beside its device. The main sizes are listed below.
 ==============  ==============================================================
 Block           Main devices
 ==============  ==============================================================
-input_match     9 pF DC block and 4 nH series coil to the driver's gate
+input_match     9 pF DC block and 5.2 nH series coil to the driver's gate
 driver          nfet_01v8 500 um (5 x 20 x 5/0.15 um), self-biased through a
                 DC-coupled 474 ohm feedback resistor; supply from a 1:126
                 pfet_01v8 mirror (1890 um, 3 x 14 x 45/0.5 um, diode
                 15/0.5 um) of a 160 uA reference through nfet_01v8
-                5/0.5 um, 19.2 mA at tt (12.3 to 20.1 mA over the corners);
+                5/0.5 um, 19.2 mA at tt (13.6 to 20.2 mA over the corners);
                 10.8 pF supply bypass; sleep clamp on the mirror's gate
 interstage      24 nH drain feed; series 7.2 pF (DC block); 2.35 nH shunt
                 gate coil to a 19.8 pF AC ground
-power_stage     nfet_g5v0d10v5 800 um (4 x 20 x 10/0.5 um), 10.1 mA idle at
+power_stage     nfet_g5v0d10v5 800 um (4 x 20 x 10/0.5 um), 14.3 mA idle at
                 tt; two-finger replica (1:40) at the array's centre; Rg
                 201 ohm; gate stopper of 15 res_high_po_5p73 units (6.6 ohm)
                 plus 2.1 ohm of drawn gate
-output_network  Ld 2.5 nH with a 50 pF supply bypass; L2 1.85 nH and C2
+output_network  Ld 2.5 nH with a 42 pF supply bypass; L2 1.85 nH and C2
                 0.59 pF to VSS; match 0.7 nH, 0.28 pF, 1.5 pF and 2.05 nH;
                 2 ohm (n+ diffusion) and 100 pF damping of the supply lead
-bias            beta-multiplier core, 22 uA a branch, nfets and resistor
-                enlarged for matching; mirror outputs to the
+bias            beta-multiplier core, 22 uA a branch, n+ diffusion resistor,
+                nfets enlarged for matching; mirror outputs to the
                 power stage's replica (VG) and the driver's reference (VBD);
                 kick device, VBD held through the kick, sleep clamps
 coil            lumped coil, Q of 10 at 2.4 GHz, skin-effect loss
@@ -276,19 +278,19 @@ that the generator draws for its fingers, and mult equals m.
 
 Ld with Cds forms the parallel resonance near 2f0 (Ld = 1/(4 w0^2 Cds)
 as a start), and L2 with C2 is series-resonant at 2f0. Ld is tuned on the
-drain capacitance of the drawn power stage, 0.571 pF at tt (0.530 to
-0.645 pF over the corners, power stage testbench, extracted), against
+drain capacitance of the drawn power stage, 0.594 pF at tt (0.548 to
+0.671 pF over the corners, power stage testbench, extracted), against
 0.43 pF on the schematic. It is 2.5 nH, above the 1.9 nH that the formula
 gives for Cds alone, set first by sweeps of the network testbench on the
 drawn cell and then by the band's shape (section 12.3): 0.1 nH more moves
 the load's real part at 2.1 GHz toward the centre's and costs about 0.03
 of Rollett K at slow_cold with the flat-Q coil. L2 = 1.85 nH and C2 =
-0.59 pF (m = C2/Cds = 1.03 at tt) are kept, because a C2 scaled with Cds
+0.59 pF (m = C2/Cds = 0.99 at tt) are kept, because a C2 scaled with Cds
 (0.70 pF with 1.57 nH) widened gamma to 0.28 at slow_cold, 2.7 GHz. The
 match is a series 0.7 nH coil from the drain, a shunt 0.28 pF capacitor,
 and a series 1.5 pF and 2.05 nH section to RFOUT. The series L-C section
 falls in reactance with frequency and cancels most of the tank's
-susceptance slope, so abs(gamma) stays within 0.181 at tt and 0.199 at
+susceptance slope, so abs(gamma) stays within 0.161 at tt and 0.221 at
 every corner over the band (network testbench, run of section 5,
 extracted).
 
@@ -305,26 +307,37 @@ eq. 2); an inductive load gives a positive gamma.
 9. Bias, enable and start-up
 ============================
 
-A beta-multiplier core in weak inversion (K = 4) sets about 22 uA a branch.
-One mirror output feeds the two-finger g5v0d10v5 replica at the centre of
-the power device's array (VG, 2.5 pF decoupling), another the driver's
-reference pair (VBD, 160 uA at tt), whose copy sets the driver's pfet
-supply mirror. The core's nfets (16 and 64 units of 4/2 um) and
-its resistor (res_high_po_2p85, 20.5 um) are drawn four and 15 times
-larger than the currents need, because every mirror copies the core's
-spread: at the former sizes the driver's current moved by up to 7.0% over
-the ten mismatch samples of the carrier at tt (commit 290d2a7), and 4.5%
-now (run of section 5), both extracted. With EN low every mirror node and VG are held at a
-rail: PG and the driver's supply mirror gate PREF at VDD, NA, VG and VBD at
-VSS. The driver and the power stage then carry no current. After EN
-rises a weak pull-up turns on a kick device on the mirror gate, which is
-released only when the core conducts and VG is within about 0.1 to 0.2 V
-of its final value. The kick pulls PG far below its final value, and the
-core relaxes for 30 to 100 ns after the kick, so every mirror overshoots.
-The driver's reference VBD is therefore held at VSS from the kick's start
-until about 60 ns after it ends, by an nfet whose gate is charged while
-the kick is on and decays through a 0.8 pF, res_high_po RC after it. The
-driver's supply then comes up with its mirror near its final current.
+A beta-multiplier core in weak inversion (K = 4) sets about 22 uA a
+branch. One mirror output feeds the two-finger g5v0d10v5 replica at the
+centre of the power device's array (VG, 2.5 pF decoupling), another the
+driver's reference pair (VBD, 160 uA at tt), whose copy sets the driver's
+pfet supply mirror. The power stage idles at 14.3 mA at tt. That idle is
+set for the upper band edge, where the driver saturates and a wider
+conduction angle gives more output from the same gate swing. The core's
+nfets (16 and 64 units of 4/2 um) are drawn four times larger than the
+currents need, because every mirror copies the core's spread: at the
+former sizes the driver's current moved by up to 7.0% over the ten
+mismatch samples of the carrier at tt (commit 290d2a7), and 5.2% now (run
+of section 5), both extracted. The core's resistor is n+ diffusion
+(res_generic_nd, 3 x 62.3 um), whose temperature coefficient of +1.4e-3/K,
+against +0.5e-3/K for the poly resistor, makes the core's current less
+PTAT. The class-A driver then has 13.6 mA at slow_cold, against 12.3 mA
+with the poly resistor (carrier, extracted, run of section 5 and commit
+80a47aa), at the same 19.2 mA at tt, and that current is what its
+saturated swing at 2.7 GHz needs. The kit gives this resistor no mismatch
+term, so the mismatch samples leave out its spread; the poly resistor's
+was 0.27% (one sigma) at its former size. With EN low every mirror node
+and VG are held at a rail: PG and the driver's supply mirror gate PREF at
+VDD, NA, the core's source node NS, VG and VBD at VSS. The driver and the
+power stage then carry no current. After EN rises a weak pull-up turns on
+a kick device on the mirror gate, which is released only when the core
+conducts and VG is within about 0.2 to 0.4 V of its final value. The kick
+pulls PG far below its final value, and the core relaxes for 30 to 100 ns
+after the kick, so every mirror overshoots. The driver's reference VBD is
+therefore held at VSS from the kick's start until about 60 ns after it
+ends, by an nfet whose gate is charged while the kick is on and decays
+through a 0.8 pF, res_high_po RC after it. The driver's supply then comes
+up with its mirror near its final current.
 
 The startup testbench steps EN through a 100 ps edge from an operating
 point with EN low and records 1.1 us after the edge at a 0.5 ns step; it
@@ -341,18 +354,18 @@ and on_ns is then the run length (1100 ns), when the voltage across the
 core's source resistor ends below 10 mV (40 to 65 mV in a running core,
 leakage only in one left in its zero state) or the power-stage current ends
 below 1 mA. The current has no upper bound, so the hot fast crossings,
-which idle at 13 to 15 mA, read their real start-up (149 to 170 ns, row
+which idle at 16 to 18 mA, read their real start-up (147 to 165 ns, row
 startup_hot_fast). The planted fault that disconnects the kick device reads
 1100 ns at every corner. The idle output stays 80 dB or more below the
 -60 dBm row, so no oscillation starts at quiescent bias.
 
 The power stage's current settles later than before the driver's hold
-(255 ns against 176 ns at slow_cold, 190 ns against 120 ns at tt, commit
+(224 ns against 176 ns at slow_cold, 177 ns against 120 ns at tt, commit
 6e28809), because the driver's supply now comes up only after the hold,
-130 to 150 ns after EN at tt and 180 to 200 ns at slow_cold, and its DC
+130 to 150 ns after EN at tt and 170 to 190 ns at slow_cold, and its DC
 step reaches the power stage's gate through the interstage,
 which lifts the power stage's current for about 50 ns. The 1 us ramp at
-slow_cold settles 101 ns after the ramp's end against 34 ns before, for
+slow_cold settles 66 ns after the ramp's end against 34 ns before, for
 the same reason.
 
 9.1 Enable and disable with the carrier applied
@@ -367,7 +380,7 @@ applies the same carrier, drops EN after 40 carrier periods and records
 320 ns after the edge. Its sleep time is counted from the EN edge to the
 end of the last carrier period whose average supply current (VDD and
 VDD_PA together) is 10 uA or more, since in sleep the carrier still swings
-the VDD_PA lead's current by about 50 uA peak while averaging near zero. A
+the VDD_PA lead's current by about 60 uA peak while averaging near zero. A
 supply still over 10 uA in the record's last period reads as the record's
 length. The figures of the run of section 5 are listed below.
 
@@ -375,9 +388,9 @@ length. The figures of the run of section 5 are listed below.
 
 Through the enable edge the driver's drain peaks at its steady-state value
 at +3 dBm (2.09 V at tt in the carrier testbench, commit 673048f, extracted), and
-the peaks of VBD and VDRV are within 2.5% of their final values. Before the hold the same
+the peaks of VBD and VDRV are within 3% of their final values. Before the hold the same
 testbench read 3.46 V at fast_cold and 2.60 V at slow_cold with VBD at
-1.57 V (commit 673048f, extracted). After EN falls the supply lets go in 30 to 66 ns;
+1.57 V (commit 673048f, extracted). After EN falls the supply lets go in 30 to 75 ns;
 before the clamp on PREF it still drew 112 to 114 uA 350 ns after the edge
 (commit 673048f, extracted).
 Both edges are plotted below at fast_cold and slow_cold from the same run
@@ -407,6 +420,13 @@ extracted). Its figures from the run of
 section 5 are listed below.
 
 .. include:: tables/stability.rst
+
+The least K lies near 1.8 GHz, below the band, where the small-signal gain
+peaks, and the power stage's idle lowers it. The input coil (5.2 nH,
+above the 4 nH that resonates the driver's gate at 2.4 GHz) and the
+42 pF supply bypass hold it: each 0.4 nH more of input coil raises K there
+by about 0.025, and each 10 pF less of bypass by about 0.03, with a coil of
+Q 10 at every frequency (section 12.2).
 
 11. Behavioural model
 =====================
@@ -471,12 +491,12 @@ imaginary parts of c_k (ln G in nepers and radians) with a_max = 0.4465 V.
 
 The planted fault that types the power device's fingers at a quarter, in
 the schematic and the layout script alike, leaves the small-signal gain
-8.4 to 8.8 dB lower and the output 1 dB compression point between -1.4
-and -0.2 dBm. Its EVM in the same sign-off run is -15.3 dB at tt, -13.0 dB
-at slow_hot, -11.1 dB at slow_cold and -17.6 dB at fast_cold, so the row
-evm fails at every corner by a measured figure. At slow_hot and slow_cold
-the signal then needs peaks of +6.9 and +43.0 dBm, where the model holds
-its top step beyond the sweep.
+8.3 to 8.7 dB lower and the output 1 dB compression point between -1.5
+and -0.9 dBm. Its EVM in the same sign-off run is -16.1 dB at tt, -13.8 dB
+at slow_hot, -13.5 dB at slow_cold and -19.5 dB at fast_cold, so the row
+evm fails at every corner by a measured figure. At slow_hot the signal
+then needs peaks of +3.9 dBm, where the model holds its top step beyond
+the sweep.
 
 12. Open rows
 =============
@@ -485,7 +505,7 @@ The rows below are not met and stand in ``signoff/pending``. Each was
 worked in several recorded attempts; the best figure and the reason are
 given. Figures are extracted, from the run of section 5, unless named
 otherwise. pae_band, open until the band's shape was retuned, is met now
-with a thin margin; its analysis and attempts are in section 12.3.
+by 0.54 point at 2.7 GHz; its analysis and attempts are in section 12.3.
 
 .. list-table::
    :header-rows: 1
@@ -495,7 +515,7 @@ with a thin margin; its analysis and attempts are in section 12.3.
      - Best figure
      - Reason and attempts
    * - load_z2, load_z3
-     - abs(Z2) 22.9 ohm, abs(Z3) 31.7 ohm (fast_cold, 2.1 GHz)
+     - abs(Z2) 22.6 ohm, abs(Z3) 31.1 ohm (fast_cold, 2.1 GHz)
      - The 2f0 low region of the 2.7 GHz carrier (5.4 GHz) and the 3f0 high
        region of the 2.1 GHz carrier (6.3 GHz) lie 17% apart, and the MIM
        corners move every MIM resonance by about 6% while the coils do not.
@@ -514,10 +534,11 @@ with a thin margin; its analysis and attempts are in section 12.3.
        bracket) as out_of_reach in signoff/ccf_pa.toml.
 
 Two budgets of the plan are exceeded by the present design, each to buy
-output at the slow corners. The power stage idles at 10.1 mA at tt (6.8 to
-11.2 mA over the corners) where the plan gave 3 to 6 mA, and the driver and
-bias draw 20 mA at tt (36 mW at the rated drive) where the plan gave 20 mW.
-The total stays within 110 mW at tt (97.5 mW at 2.25 GHz).
+output at the slow corners and the upper band edge. The power stage idles
+at 14.3 mA at tt (10.8 to 15.6 mA over the corners) where the plan gave 3
+to 6 mA, and the driver and bias draw 20 mA at tt (36 mW at the rated
+drive) where the plan gave 20 mW. The total stays within 110 mW at tt
+(100.4 mW at 2.25 GHz).
 
 12.1 Driver and gate network
 ----------------------------
@@ -637,15 +658,16 @@ generated model, and the stability of each law are listed below.
 Rollett K, abs(Delta) and the gate conductance hold with every law at
 every corner, on the gate fixture with its own VG network (section 10).
 The flat-Q coil gives the least K (1.057 at slow_cold) and the least gate
-conductance (0.72 mS at fast_cold), because it loses less than the
+conductance (0.25 mS at fast_cold), because it loses less than the
 skin-effect coil below the band, where they are set. The worse figure of
 every other row comes from one of the two other laws. PAE in the band
-falls to 29.2% with the flat-Q coil and 28.9% with the flat-L coil, so
+falls to 29.6% with the flat-Q coil and 29.4% with the flat-L coil, so
 pae_band holds with the design's skin-effect coil only, and that case
-stands in ``signoff/pending``. psat falls to
-13.63 dBm, the driver's peak Vds rises to 2.16 V and abs(gamma) to 0.203
-(flat-L coil, within the 0.25 of every corner), abs(Z3) falls to 26.3 ohm,
-and abs(Z2) is missed with every law. The flat-L coil's carrier figures
+stands in ``signoff/pending``. psat falls to 13.87 dBm (flat-L coil) and
+psat_band to 13.17 dBm (flat-Q coil, 2.7 GHz), the driver's peak Vds rises
+to 2.17 V (flat-Q coil) and abs(gamma) to 0.225 (flat-L coil, within the
+0.25 of every corner), abs(Z3) falls to 26.9 ohm (flat-Q coil), and
+abs(Z2) is missed with every law. The flat-L coil's carrier figures
 read low by about 0.14 dB and 0.8 points of PAE, because its sub-megahertz
 section has not settled in the carrier's run (design failures, entry 36).
 Every locked row except pae_band holds with each law, besides those
@@ -764,11 +786,12 @@ below.
   (0.181, against 0.204 with band_a4).
 
 The kept design met pae_band at tt by 0.46 and 0.20 point at the band
-edges, and by 0.48 and 0.16 point since the supply mirror was redrawn
-(section 13). That margin is taken on the capacitance-only extraction. It
-does not cover the drawn buses' and gate resistance, with which PAE at the
-edges is 29.4% and 29.0% (section 13), and that case stands in
-``signoff/pending``.
+edges, by 0.48 and 0.16 point once the supply mirror was redrawn
+(section 13), and by 0.85 and 0.54 point since the bias core's diffusion
+resistor and the larger power-stage idle (section 9). That margin is taken
+on the capacitance-only extraction. It does not cover the drawn buses' and
+gate resistance, with which PAE at the edges is 29.85% and 29.46%
+(section 13), and that case stands in ``signoff/pending``.
 
 The earlier attempts at pae_band on the drawn core, which lowered a loss
 before the band's shape was retuned, are listed below. Each was run
@@ -907,9 +930,9 @@ level and the gate swing.
 .. include:: losses.rst
 
 The driver's supply mirror drops 16 to 18 mW and the driver device takes
-5 to 7 mW, and the gate bias resistor, the stopper and the gate coil take
+5 to 8 mW, and the gate bias resistor, the stopper and the gate coil take
 8 to 10 mW of the driver's output (schematic run). The gate coil's share
-falls from 3.3 mW at 2.1 GHz to 1.8 mW at 2.7 GHz, because the retuned
+falls from 3.3 mW at 2.1 GHz to 1.7 mW at 2.7 GHz, because the retuned
 band overdrives the gate less at the lower edge. The tree of that run
 differed from its commit in comments and documents only. In the output
 network the drain feed Ld loses most, because it carries the tank's f0
@@ -922,22 +945,23 @@ The driver's DC current at the rated drive (carrier testbench,
 idd_driver_dc_ma, extracted) is listed below for the four corners (run of
 section 5) and the crossings (section 14).
 
-=====================  =======  =======  =====  ==========  ============  ===========
-Corner or crossing     Process  VDD (V)  T (C)  Res, cap    Current (mA)  Peak Vds (V)
-=====================  =======  =======  =====  ==========  ============  ===========
-slow_cold              ss       1.62     -40    high        12.3          1.70
-ss_cold_high_supply    ss       1.98     -40    high        14.8          1.83
-ff_cold_passives_high  ff       1.98     -40    high        14.9          1.68
-slow_hot               ss       1.62     85     high        17.2          2.08
-tt                     tt       1.80     27     typical     19.2          2.14
-fast_cold              ff       1.98     -40    low         20.1          2.06
-ss_hot_passives_low    ss       1.62     85     low         20.7          2.17
-ff_hot_low_supply      ff       1.62     85     low         21.9          2.08
-ff_hot_high_supply     ff       1.98     85     low         27.6          2.25
-=====================  =======  =======  =====  ==========  ============  ===========
+===============================  =======  =======  =====  ==========  ============  ===========
+Corner or crossing               Process  VDD (V)  T (C)  Res, cap    Current (mA)  Peak Vds (V)
+===============================  =======  =======  =====  ==========  ============  ===========
+slow_cold                        ss       1.62     -40    high        13.6          1.82
+ff_cold_passives_high            ff       1.98     -40    high        16.4          1.94
+ss_cold_high_supply              ss       1.98     -40    high        16.7          2.10
+slow_hot                         ss       1.62     85     high        17.1          2.09
+ff_hot_low_supply_passives_high  ff       1.62     85     high        17.2          1.99
+tt                               tt       1.80     27     typical     19.2          2.15
+ss_hot_passives_low              ss       1.62     85     low         19.6          2.11
+fast_cold                        ff       1.98     -40    low         20.2          2.07
+ff_hot_low_supply                ff       1.62     85     low         20.3          2.02
+ff_hot_high_supply               ff       1.98     85     low         24.6          2.20
+===============================  =======  =======  =====  ==========  ============  ===========
 
-The current is taken at 2.4 GHz and 0 dBm; the peak Vds of the four
-corners is the highest over 2.1 to 2.7 GHz and, at fast_cold, +3 dBm.
+The current is taken at 2.4 GHz and 0 dBm; the peak Vds is the highest
+over 2.1 to 2.7 GHz and, at fast_cold, +3 dBm.
 
 The mirrors at 0.5 um narrowed the spread from 12.2 to 25.2 mA (slow_cold
 to fast_cold, minimum-length mirrors, commit 452ef8c) to 13.7 to 23.2 mA
@@ -946,8 +970,11 @@ took every corner down by about 11%, to 12.5 to 20.4 mA, and the supply
 mirror's wider fingers (section 13) by about 1% more, to 12.3 to 20.1 mA.
 What is left is the bias core's PTAT current and the resistor corners,
 which the locked corners tie to the process corners. The enlarged bias
-core of section 9 keeps the slow corners' currents and lowers the fast
-ones slightly.
+core of section 9 kept the slow corners' currents and lowered the fast
+ones slightly. Its n+ diffusion resistor (section 9) raised the cold
+corners by 10 to 13% and lowered the hot crossings by up to 11% at the
+same current at tt, to 13.6 to 20.2 mA over the corners and up to
+24.6 mA at the crossings, where ff, 85 C, 1.98 V read 27.6 mA before.
 
 13. Drawn core
 ==============
@@ -992,9 +1019,14 @@ of each configuration, section 16).
 ============  ===========  =======  ============  ============================
 Cell          Size (um)    Wiring   Row           tt / slow_hot / fast_cold
 ============  ===========  =======  ============  ============================
-power_stage   93 x 35      352 fF   Cds (pF)      0.571 / 0.530 / 0.645
-driver        132 x 128    1679 fF  gain (dB)     10.61 / 11.59 / 9.23
+power_stage   93 x 35      352 fF   Cds (pF)      0.594 / 0.548 / 0.671
+driver        132 x 128    1679 fF  gain (dB)     9.58 / 10.50 / 8.30
 ============  ===========  =======  ============  ============================
+
+The driver's small-signal gain to the power-stage gate includes the input
+match, whose 5.2 nH coil lies above the gate's resonance for Rollett K
+(section 10), so it reads about 1 dB below the 10.61 / 11.59 / 9.23 dB
+that the 4 nH coil gave (commit 80a47aa); the row asks for 8 dB.
 
 Extraction here is capacitance only, so no extracted row sees the
 resistance of a wire or of the gate poly. The layout scripts compute it
@@ -1023,9 +1055,9 @@ with the power stage's drain bus, source bus and gate resistance added
 
 .. literalinclude:: bus_resistance_edges.txt
 
-The output at slow_hot falls by 0.22 dB to 13.54 dBm, above the 13.5 dBm
+The output at slow_hot falls by 0.20 dB to 13.78 dBm, above the 13.5 dBm
 that finding R8 of the design review holds. PAE at the band edges falls by
-1.04 and 1.17 points to 29.4% and 29.0%, below the 30% of row pae_band,
+1.00 and 1.08 points to 29.85% and 29.46%, below the 30% of row pae_band,
 which is met only on the capacitance-only extraction that signoff
 simulates. The 2.12 ohm of drawn gate is in no extracted figure, because
 the extraction sees no resistance, and the stopper was lowered by that
@@ -1037,16 +1069,18 @@ design review, not built yet, and the case stands in ``signoff/pending``.
 
 Each block's shortest testbench was run once at the crossings that the
 specification's ranges allow, with the extracted core (``make crossings``,
-signoff/crossings/crossings.toml, outside CI). Every block works at every
-crossing. The output is at least 13.96 dBm at the hot corners with the low
-supplies, the start-up takes at most 208 ns, Rollett K is at least 1.21,
-the gate conductance at least 1.34 mS, and the supply lets go within 56 ns
-of EN falling. The driver's peak Vds reaches 2.25 V at ff, 85 C, 1.98 and
-2.3 V, above the 2.2 V row, where the bias core's PTAT current puts 28 mA
-in the driver, and 2.52 V there through the enable edge at +3 dBm, which
-settles at 2.50 V, so the excess is the drive and not the edge. At ss,
-85 C with the passives low it is 2.17 V, and 2.22 V through the enable
-edge at +3 dBm. These cases are listed in ``signoff/pending``. The ff,
+signoff/crossings/crossings.toml, outside CI). The carrier runs at 2.1,
+2.4 and 2.7 GHz. Every block works at every crossing. The output is at
+least 13.10 dBm from 2.1 to 2.7 GHz (ff, 85 C, 1.62 V with the passives
+high, 2.7 GHz), the start-up takes at most 214 ns, Rollett K is at least
+1.24, the gate conductance at least 1.00 mS, and the supply lets go
+within 64 ns of EN falling. The driver's peak Vds reaches 2.20 V at ff,
+85 C, 1.98 and 2.3 V and 2.1 GHz, where the bias core puts 24.6 mA in the
+driver, and 2.35 V there through the enable edge at +3 dBm, above the
+2.2 V row. That edge settles at 2.32 V (carrier at +3 dBm and 2.4 GHz), so
+the excess is the drive and not the edge. At ss, 85 C with the passives
+low it is 2.11 V, and 2.14 V through the enable edge at +3 dBm. The ff,
+85 C, 1.98 V case at +3 dBm is listed in ``signoff/pending``. The ff,
 85 C cases are kept as the row startup_hot_fast.
 
 .. include:: crossings.rst
@@ -1065,10 +1099,10 @@ and why.
   about 30 GHz to 2.4 GHz, a factor of 12.5, so the product of each
   resonator's L and C grows about 156 times. The drain capacitance does
   not scale with it: the thick-oxide device of the needed width has
-  0.53 to 0.65 pF of extracted Cds, so Ld comes to 2.5 nH (1.9 nH from
+  0.55 to 0.67 pF of extracted Cds, so Ld comes to 2.5 nH (1.9 nH from
   Ld = 1/(4 w0^2 Cds) alone, the rest set by network sweeps and the
   band's shape), and
-  L2 = 1.85 nH with C2 = 0.59 pF (m = C2/Cds = 1.02 at tt) forms the 2f0
+  L2 = 1.85 nH with C2 = 0.59 pF (m = C2/Cds = 0.99 at tt) forms the 2f0
   series resonance. Ld is tuned on the extracted Cds of the drawn power
   stage, because with the schematic's 0.43 pF the 2f0 resonance would
   have fallen 14% low. The paper's equations (11) to (13) add the tuned network and the
@@ -1137,26 +1171,27 @@ model            a command (benches/model.py): AC gain and a stepped-amplitude
 
 The figures of sections 5 and 7 to 11, the open rows' best figures in
 section 12 and the driver currents of section 12.5 come from CI's own
-script, ``.ci/run``, on a clean clone of commit 94808ff of 2026-12-21 with
-an empty HOME and no other job on the machine, whose ``signoff run
-signoff/ccf_pa.toml`` ended SIGNOFF OPEN with every failure on the pending
-list and every planted fault caught; those of section 13 come from
-``signoff run signoff/power_stage.toml`` and ``signoff run
-signoff/driver.toml`` in the same run (SIGNOFF PASS each). The run took
-14 min 55 s of wall time and 94 min of CPU on 8 cores, within the 20 min
-aimed for. CI on later commits with the same netlists and figures took
-13 min 14 s (81 min) and 11 min 27 s (71 min), so the wall time of one
-design moves by about 3 min between runs. A ``make signoff`` of the same netlists, whose one difference
-was the text of row enable_driver_on, gave the same figures in 13 min
-34 s and 89 min of CPU. The loss table (section 12.4), the coil law
-bracket (section 12.2), the crossings (section 14), the buses' resistance
-runs (section 13) and the typical curves (section 6) were made by their
-make targets on commit 6677d52, which differs from 94808ff in comments,
-scripts and documents only. The attempts of section 12.3 name their own commits.
+script, ``.ci/run``, on a clean clone of commit 4910eeb of 2026-12-22 with
+an empty HOME, whose ``signoff run signoff/ccf_pa.toml`` ended SIGNOFF
+OPEN with every failure on the pending list and every planted fault
+caught; those of section 13 come from ``signoff run
+signoff/power_stage.toml`` and ``signoff run signoff/driver.toml`` in the
+same run (SIGNOFF PASS each). It ran side by side with CI on a clean clone
+of commit 80a47aa, the design before the band-edge work, on one 8-core
+machine: 15 min 8 s of wall time and 56.5 min of CPU against 15 min 4 s
+and 55.8 min, so the new row and the mended circuit cost about 1% more
+CPU. The loss table (section 12.4), the buses' resistance runs (section
+13) and the typical curves (section 6) were made by their make targets on
+the tree of commit 4910eeb, and the coil law bracket (section 12.2) and
+the crossings (section 14) on the tree just before it; both trees differed
+from the commit in comments and documents only. The attempts of section
+12.3 name their own commits.
 
 The CPU time of one run of each step at tt, measured by ``make cpu`` on
-commit 8fb0992 with no other job on the machine, is listed below (a
-benchmark, not a timed test). The testbenches run on the extracted core,
+the tree of commit 4910eeb with no other job on the machine of its CI run,
+is listed below (a benchmark, not a timed test); that machine takes about
+half the CPU of the one on which the steps were timed before (commit
+8fb0992, 39.5 s for the carrier and 151 s for the model testbench). The testbenches run on the extracted core,
 which has a device for every finger. Each edge testbench took 123 to
 161 s (enable) and 162 to 200 s (disable) of CPU at each of the four
 corners when the eight ran side by side on the tree of commit 6677d52,
@@ -1197,4 +1232,4 @@ search and the attempt runs (section 12.3), the carrier with the buses'
 resistance (section 13),
 the typical curves (section 6) and the CPU table (section 16). What was not run is listed at the end of section 5. The design
 failures met on the way, with their causes and fixes, are in the document
-ccf_pa design failures, entries 1 to 45.
+ccf_pa design failures, entries 1 to 47.

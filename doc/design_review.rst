@@ -5,8 +5,8 @@ ccf_pa design review findings
 The plan was reviewed before any circuit existed, by hand calculation
 from the requirements and the plan alone. A second reading of the plan
 added two cases (R1 and R2), a review of the first circuit added R3 to
-R13, a review of the drawn core added R14 to R21, and a review of the band
-edges added R22 to R24. R14 to R18 and R20 to R24 are entered below.
+R13, a review of the drawn core added R14 to R21, a review of the band
+edges added R22 to R24, and the band edges at the slow corners added R35. R14 to R18, R20 to R24 and R35 are entered below.
 R19 (the drawn gate's and buses' resistance measured from the layout) is
 not built yet and is not listed here. Each finding is kept below with its failing case, its severity, the
 fix taken and the test or run that covers it. Results are from the
@@ -37,7 +37,7 @@ The findings and their state are listed below.
        swing up to the gate; driver in class AB.
      - carrier rows driver_vds, driver_vgd (every corner, 2.1/2.4/2.7 GHz),
        gain and psat at slow_hot, pdc at tt.
-     - Met: driver_vgd worst 1.74 V (1.97 V at +3 dBm); driver_vds 2.14 V at tt and 2.06 V at fast_cold, +3 dBm; psat and gain at slow_hot 13.76; pdc 97.5 mW.
+     - Met: driver_vgd worst 1.75 V (1.98 V at +3 dBm); driver_vds 2.15 V at tt and 2.07 V at fast_cold, +3 dBm; psat and gain at slow_hot 13.98; pdc 100.4 mW.
    * - 2
      - Tank slope pushes gamma past the stress limit at the band edges
        (gamma about +0.34 and -0.32 behind a dispersion-free match).
@@ -47,7 +47,7 @@ The findings and their state are listed below.
        at every corner.
      - network rows load_gamma_tt and load_gamma (MIM corners ride on the
        process corners); carrier vds_peak at 2.1 and 2.7 GHz.
-     - Met: abs(gamma) at most 0.181 at tt and 0.199 at every corner; vds_peak 4.47 V.
+     - Met: abs(gamma) at most 0.161 at tt and 0.221 at every corner; vds_peak 4.55 V.
    * - 3
      - A shunt capacitor at the drain shorts 3f0, so no third-harmonic
        voltage forms.
@@ -55,7 +55,7 @@ The findings and their state are listed below.
      - First match element from the drain is a series coil; the network
        is designed as the real shunt network.
      - network row load_z3; carrier prints vd3_v beside vd1_v.
-     - Open: abs(Z3) down to 30.1 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 12).
+     - Open: abs(Z3) down to 31.1 ohm at fast_cold, 2.1 GHz (out of reach, datasheet section 12).
    * - 4
      - DC budget and slow-corner margin do not add up; buses sized for
        100 mA.
@@ -63,7 +63,7 @@ The findings and their state are listed below.
      - Budget recomputed; buses for 150 mA peak and 50 mA DC.
      - carrier rows pdc (tt, band), psat and gain (every corner),
        pa_current_peak and pa_current_dc.
-     - Met: pdc 97.5 mW at tt; psat and gain 13.91 at slow_cold and 13.76 at slow_hot; peak 97.2 mA and DC 32.5 mA.
+     - Met: pdc 100.4 mW at tt; psat and gain 14.56 at slow_cold and 13.98 at slow_hot; peak 97.0 mA and DC 33.7 mA.
    * - 5
      - The start-up figure cannot see a bias that never starts.
      - high
@@ -72,7 +72,7 @@ The findings and their state are listed below.
        of 1 and 100 us.
      - planted fault startup_open; rows startup, startup_mismatch,
        powerup_fast, powerup_slow; unit tests on synthetic traces.
-     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 255 ns; power-up at most 101 ns; unit tests pass.
+     - Met: the fault reads 1100 ns, the run length, at every corner and no run is voided; on_ns at most 234 ns; power-up at most 66 ns; unit tests pass.
    * - 6
      - Rollett K cannot prove the gate loop stable: the gate admittance
        has a negative real part.
@@ -81,7 +81,7 @@ The findings and their state are listed below.
        printed to show no oscillation.
      - stability rows k_factor, delta, gate_conductance; startup row
        idle_output.
-     - Met: K at least 1.23, abs(Delta) at most 0.87, gate conductance at least 1.05 mS (fixture of R23), idle output at least 82 dB below its row.
+     - Met: K at least 1.25, abs(Delta) at most 0.86, gate conductance at least 0.61 mS (fixture of R23), idle output at least 89 dB below its row.
    * - 7
      - Gamma measured at the terminal plane reads +0.37 where the design
        has 0; a probe on a device name fails on an extracted netlist.
@@ -108,9 +108,9 @@ The findings and their state are listed below.
      - model testbench at every corner (rows model_op1db, evm and
        evm_drive); fitter test on a synthetic class-AB curve with 1.5 dB
        of expansion; the quarter-finger fault.
-     - Met: OP1dB of the model within 0.061 dB of the transistors and
-       EVM between -32.7 and -31.9 dB at the four corners; the fitter test recovers OP1dB
-       within 0.1 dB; the fault reads -17.6 to -11.1 dB, failing evm by a
+     - Met: OP1dB of the model within 0.055 dB of the transistors and
+       EVM between -37.3 and -31.5 dB at the four corners; the fitter test recovers OP1dB
+       within 0.1 dB; the fault reads -19.5 to -13.5 dB, failing evm by a
        measured figure at every corner. The plan's expanding law itself
        misplaced OP1dB by 1.05 dB on this amplifier, whose gain falls from
        the smallest drive, so the model is a polynomial in the envelope
@@ -123,7 +123,7 @@ The findings and their state are listed below.
      - Rows on the 2f0 and 3f0 loads across the band.
      - network rows load_z2 (at most 14 ohm) and load_z3 (at least
        60 ohm) at 2.1/2.4/2.7 GHz, every corner.
-     - Open: abs(Z2) up to 23.0 ohm and abs(Z3) down to 30.1 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 12; both rows carry their attempts as out_of_reach.
+     - Open: abs(Z2) up to 22.6 ohm and abs(Z3) down to 31.1 ohm at fast_cold, 2.1 GHz; analysis in the datasheet, section 12; both rows carry their attempts as out_of_reach.
    * - R2
      - RFIN is rated to +3 dBm, but stress was checked at the rated drive
        only.
@@ -131,7 +131,7 @@ The findings and their state are listed below.
      - Stress rows at +3 dBm at fast_cold across the band.
      - carrier rows vds_peak_overdrive, driver_vds_overdrive,
        driver_vgd_overdrive.
-     - Met: power device 4.47 V, driver Vgd 1.97 V and driver Vds 2.06 V at +3 dBm.
+     - Met: power device 4.51 V, driver Vgd 1.98 V and driver Vds 2.07 V at +3 dBm.
    * - R3
      - The coil model's DC resistance equals its 2.4 GHz ESR, and the
        driver's drain level rested on the feed coil's 36 ohm.
@@ -143,7 +143,7 @@ The findings and their state are listed below.
        driver_vds and vds_peak at fast_cold.
      - Met: Q 10.0, 13.5 and 16.8 at f0, 2f0 and 3f0, DC share 2.0%. The
        driver's drain sits at its own Vgs (0.8 to 0.9 V); driver peak Vds
-       2.06 V and power device 4.47 V at fast_cold.
+       2.07 V and power device 4.55 V at fast_cold.
    * - R4
      - Resistor widths, MIM sizes and junction areas that the generators
        do not draw; the generic res_high_po does not match in LVS.
@@ -152,13 +152,13 @@ The findings and their state are listed below.
        at most 30 x 30 um, the generator's junction geometry, mult = m;
        Ld retuned on the drain capacitance.
      - LVS of power_stage and driver; power_stage row cds; network rows.
-     - Met: both cells match in LVS; extracted Cds 0.530 to 0.645 pF;
-       Ld 2.4 nH. ngspice drops m on the fixed-width cells, so their
+     - Met: both cells match in LVS; extracted Cds 0.548 to 0.671 pF;
+       Ld 2.5 nH. ngspice drops m on the fixed-width cells, so their
        parallel units are written one per line (design failures, 22).
    * - R5
      - The input coil sat inside the driver cell to be drawn.
      - medium
-     - New block input_match (DC block and 4 nH coil), schematic only.
+     - New block input_match (DC block and series coil), schematic only.
      - LVS of driver (kit devices only).
      - Met.
    * - R6
@@ -169,7 +169,7 @@ The findings and their state are listed below.
        reference pair and the supply mirror's diode sit inside their
        arrays with dummies.
      - LVS; carrier mismatch run at tt (idle_pa_ma of each sample).
-     - Met: idle 10.14 mA at tt on the extracted power stage; the ten
+     - Met: idle 14.27 mA at tt on the extracted power stage; the ten
        mismatch samples are listed in the datasheet, section 5.
    * - R7
      - The start-up figure read 2000 ns at ff, 85 C, where the idle current
@@ -180,7 +180,7 @@ The findings and their state are listed below.
        current, with no upper bound; the hot fast case is a row.
      - rows startup, startup_mismatch, startup_hot_fast, powerup rows;
        planted fault startup_open; unit tests.
-     - Met: on_ns at most 255 ns (260 ns in mismatch), 149 to 170 ns at
+     - Met: on_ns at most 234 ns (228 ns in mismatch), 147 to 165 ns at
        ff, 85 C; the fault reads 1100 ns, the run length, at every corner.
    * - R8
      - psat at slow_hot had 0.21 dB of margin, and extraction sees no wire
@@ -190,8 +190,8 @@ The findings and their state are listed below.
        of at most 0.1 ohm computed by the layout script; one carrier run
        with the buses' and gate's resistance added.
      - carrier psat at every corner; make crossings; make bus-run.
-     - Met: 13.76 dBm at slow_hot extracted, 13.54 dBm with 0.095 ohm in
-       each bus and 2.12 ohm of gate; 13.96 and 14.00 dBm at the hot
+     - Met: 13.98 dBm at slow_hot extracted, 13.78 dBm with 0.095 ohm in
+       each bus and 2.12 ohm of gate; 13.89 to 14.07 dBm at the hot
        crossings with the low supply. slow_hot is the lowest corner.
    * - R9
      - The driver took 36 mW and peaked at 1.93 to 2.02 V at tt;
@@ -204,21 +204,23 @@ The findings and their state are listed below.
        stability testbench.
      - Met since R22: before drawing pae_band 29.8% and 32.3% at the
        edges; extracted 30.46% and 30.20% after the band's shape was
-       retuned, 30.48% and 30.16% with the supply mirror of R20. Driver
-       peak 2.14 V at tt and 2.06 V at fast_cold; pdc 92 to 97 mW (was 96).
+       retuned, 30.48% and 30.16% with the supply mirror of R20, 30.85%
+       and 30.54% with the diffusion core resistor and the larger idle of
+       R35. Driver peak 2.15 V at tt and 2.07 V at fast_cold; pdc 95 to
+       100 mW (was 96).
    * - R10
      - Without the coil models' DC drops the power device peaks near
        4.8 V at fast_cold.
      - high
      - Held to the 4.8 V budget at fast_cold, 0 and +3 dBm.
      - carrier rows vds_peak and vds_peak_overdrive.
-     - Met: 4.48 V at 2.4 GHz, 0 dBm, and 4.48 V at +3 dBm (extracted).
+     - Met: 4.55 V at 2.1 GHz, 0 dBm, and 4.51 V at +3 dBm (extracted).
    * - R11
      - 110 fF more drain capacitance moves gamma at 2.7 GHz by -0.09.
      - high
      - Ld and the gate coil retuned on the extracted cells.
      - network rows at every corner; carrier at every corner.
-     - Met: abs(gamma) at most 0.181 at tt and 0.199 at every corner
+     - Met: abs(gamma) at most 0.161 at tt and 0.221 at every corner
        (0.262 before the retune).
    * - R12
      - The power device's gate resistance is in neither the model nor a
@@ -255,11 +257,13 @@ The findings and their state are listed below.
        21.8 / 23.2 mA at slow_cold / slow_hot / tt / fast_cold (12.2 /
        19.2 / 21.6 / 25.2 mA before), and 12.5 / 17.3 / 19.4 / 20.4 mA
        with the 160 uA reference of R22, 12.3 / 17.2 / 19.2 / 20.1 mA with
-       the supply mirror of R20; driver peak Vds 2.14 V (tt) and 2.06 V
-       (fast_cold, +3 dBm), rows driver_vds and driver_vds_overdrive met;
-       psat at slow_cold 13.91 dBm (13.51 dBm before R14). Open at ff,
-       85 C, 1.98 V: 27.6 mA and 2.25 V (2.52 V at +3 dBm), where the
-       core's PTAT current is highest (crossings, pending).
+       the supply mirror of R20, 13.6 / 17.1 / 19.2 / 20.2 mA with the
+       diffusion core resistor of R35; driver peak Vds 2.15 V (tt) and
+       2.07 V (fast_cold, +3 dBm), rows driver_vds and
+       driver_vds_overdrive met; psat at slow_cold 14.56 dBm (13.51 dBm
+       before R14). Open at ff, 85 C, 1.98 V: 24.6 mA and 2.20 V at
+       2.1 GHz, 2.35 V through the enable edge at +3 dBm, where the core's
+       current is highest (crossings, pending).
    * - R15
      - The gate network burns the driver's output (7.1 to 11.4 mW at tt),
        fenced by stability with every coil law.
@@ -298,12 +302,12 @@ The findings and their state are listed below.
        operating point with EN low, 250 ns after the edge at 25 points a
        period); rows enable_driver_vds, enable_vds (power device, 5 V) and
        enable_driver_on (VDD current after the edge); crossings.
-     - Met: driver peak Vds 2.071 / 1.977 / 1.481 / 2.000 V at tt /
+     - Met: driver peak Vds 2.075 / 1.972 / 1.594 / 2.018 V at tt /
        slow_hot / slow_cold / fast_cold, the steady-state value (carrier
-       at +3 dBm, tt, commit 673048f: 2.09 V); VBD 1.010 V against 0.994 V final at tt;
-       power device 4.55 V at fast_cold; VDD current 12.9 to 20.7 mA at
+       at +3 dBm, tt, commit 673048f: 2.09 V); VBD 1.015 V against 0.994 V final at tt;
+       power device 4.60 V at fast_cold; VDD current 14.3 to 21.0 mA at
        the end of the record. The power stage's current now settles later
-       (255 ns at slow_cold against 176 ns), because the driver comes up
+       (224 ns at slow_cold against 176 ns), because the driver comes up
        after the hold and its DC step reaches the power stage's gate
        through the interstage.
    * - R17
@@ -319,11 +323,11 @@ The findings and their state are listed below.
      - disable_edge testbench in CI at every corner (EN falling from an
        operating point with EN high, 320 ns after the edge at 25 points a
        period); row disable_time; crossings.
-     - Met: 37.5 / 65.8 / 40.4 / 29.6 ns at tt / slow_hot / slow_cold /
+     - Met: 40.8 / 75.0 / 45.4 / 30.4 ns at tt / slow_hot / slow_cold /
        fast_cold to a supply current under 10 uA, averaged over carrier
-       periods; at the end of the record the average is under 0.13 uA in
-       magnitude while the carrier still swings the lead's current by 47
-       to 57 uA peak.
+       periods; at the end of the record the average is under 0.16 uA in
+       magnitude while the carrier still swings the lead's current by 56
+       to 65 uA peak.
    * - R18
      - The coil ladder's inductance is 1.548 times its 2.4 GHz value at
        0.1 GHz, the square-root law itself; a flat-inductance coil exists
@@ -335,13 +339,13 @@ The findings and their state are listed below.
      - make bracket (network, carrier, stability and coil at every corner
        with each law); coil testbench in CI.
      - Met: with every law at every corner K is at least 1.057,
-       abs(Delta) at most 0.87 and the gate conductance at least 0.72 mS
+       abs(Delta) at most 0.87 and the gate conductance at least 0.25 mS
        (fixture of R23);
        inductance at 0.1 / 2.4 / 7.2 GHz 1.548 / 1 / 0.953 (skin effect),
        1.217 / 1 / 0.924 (Q 10) and 1.023 / 1 / 1.000 (flat L); the worse
        figure of every row is in the datasheet, section 12.2. pae_band
-       holds with the skin-effect coil only (29.2% with the flat-Q coil,
-       28.9% with the flat-L coil).
+       holds with the skin-effect coil only (29.6% with the flat-Q coil,
+       29.4% with the flat-L coil).
    * - R20
      - CI took 28 min 26 s on a clean clone with other jobs on the machine,
        and 22 min 10 s on a quiet machine on commit e64043d (151 min of
@@ -376,9 +380,9 @@ The findings and their state are listed below.
        amplifier, and was not built.
      - startup testbench (rows startup, startup_mismatch,
        startup_hot_fast).
-     - Not applicable while no loop is added: start-up 255 ns at
-       slow_cold, 260 ns over ten mismatch samples and 149 to 170 ns at the
-       hot fast crossings; the planted start-up fault is caught. The
+     - Not applicable while no loop is added: start-up 234 ns at
+       slow_hot, 228 ns over ten mismatch samples at slow_cold and 147 to
+       165 ns at the hot fast crossings; the planted start-up fault is caught. The
        enlarged core of R24 is started by the same kick, whose sense
        device grew with it (design failures, entry 39). The hold of R16 on
        VBD and the sleep clamp of R17 are released by the kick's end and by
@@ -407,10 +411,10 @@ The findings and their state are listed below.
        the gate conductance at least 0.72 mS; psat 13.78 dBm at slow_hot;
        driver peak Vds 2.16 V; power device 4.48 V at fast_cold (1.057,
        0.72 mS, 13.76 dBm, 2.14 V and 4.47 V with the supply mirror of
-       R20). The
+       R20; 1.057, 0.25 mS, 13.98 dBm, 2.15 V and 4.55 V with R35). The
        margin is 0.2 point at 2.7 GHz (0.16 point with the supply mirror
-       of R20): with the drawn buses' and gate resistance added (make
-       bus-run) the edges read 29.4% and 29.0%,
+       of R20, 0.54 point with R35): with the drawn buses' and gate
+       resistance added (make bus-run) the edges read 29.85% and 29.46%,
        a case left open in signoff/pending until R19.
    * - R23
      - The stability testbench's gate fixture returned the gate bias
@@ -442,8 +446,16 @@ The findings and their state are listed below.
        reference was lowered for R22.
      - row driver_vds_mismatch in CI (carrier at tt, 2.4 GHz, ten
        samples).
-     - Met: 2.076 to 2.153 V over the ten samples (2.102 V without
-       mismatch). The worst sample's driver current is 4.5% above its
-       nominal (20.24 against 19.37 mA), against 7.0% before (23.28
+     - Met: 2.038 to 2.135 V over the ten samples (2.077 V without
+       mismatch). The worst sample's driver current is 5.2% above its
+       nominal (20.16 against 19.16 mA), against 7.0% before (23.28
        against 21.75 mA, the same ten samples on commit 290d2a7,
-       extracted).
+       extracted). The diffusion core resistor of R35 has no mismatch
+       term in the kit.
+   * - R35
+     - Output 12.68 dBm at slow_cold, 2.7 GHz; the driver saturates.
+     - medium
+     - Core resistor in n+ diffusion; idle 14.3 mA; input coil 5.2 nH,
+       bypass 42 pF.
+     - row psat_band; make crossings.
+     - Met: 13.29 dBm worst; crossings at least 13.10 dBm.

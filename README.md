@@ -33,19 +33,19 @@ curves and the port note.
 ## Results
 
 The table below is `spec/table.md` of the sign-off run `signoff run signoff/ccf_pa.toml`
-that CI's `.ci/run` made on a clean clone of commit 94808ff (2026-12-21). The
+that CI's `.ci/run` made on a clean clone of commit 4910eeb (2026-12-22). The
 power stage and the driver are simulated from their
 extracted layout (capacitance only), the bias, coils and passive blocks from
 their schematic; signoff marks every row "on the schematic" because some blocks
 stay schematic. The EVM rows come from the behavioural model, fitted at each
 corner to a drive sweep of that same netlist. Its verdict was SIGNOFF OPEN: the
 two rows still missed (load_z2 and load_z3) stand in `signoff/pending` with
-their best figures and recorded attempts. pae_band is met by 0.16 point at
+their best figures and recorded attempts. pae_band is met by 0.54 point at
 2.7 GHz on the capacitance-only extraction. With the drawn buses' and gate
-resistance added (`make bus-run`) PAE at the band edges is 29.4% and 29.0%,
-and with the bracketing coil laws of `make bracket` the band's least PAE is
-29.2% and 28.9%; both cases stand in `signoff/pending` too (datasheet,
-sections 12.2 and 13).
+resistance added (`make bus-run`) PAE at the band edges is 29.85% and
+29.46%, and with the bracketing coil laws of `make bracket` the band's
+least PAE is 29.63% and 29.43%; both cases stand in `signoff/pending` too
+(datasheet, sections 12.2 and 13).
 The column Where names the worst case by its corner, its carrier frequency in Hz
 and, where it is not the rated 0 dBm, its input power. The drawn cells' own
 configurations, `signoff/power_stage.toml` and `signoff/driver.toml`, ended
@@ -53,51 +53,52 @@ SIGNOFF PASS in the same run, and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Saturated output into 50 ohm at 2.4 GHz, extracted core | at least 13 | 13.759 | dBm | slow_hot freq=2400000000.0 | 13.759 | 16.175 | met on the schematic |
-| PAE at saturation, 2.1 to 2.7 GHz, extracted core | at least 30 | 30.162 | % | tt freq=2700000000.0 | 30.162 | 32.929 | met on the schematic |
-| PAE at saturation at 2.4 GHz at every corner, extracted core | at least 22 | 30.057 | % | slow_hot freq=2400000000.0 | 30.057 | 34.967 | met on the schematic |
-| Rollett K, minimum over 0.1 to 8 GHz at quiescent bias | at least 1 | 1.2329 |  | slow_cold | 1.2329 | 2.0009 | met on the schematic |
-| Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.86607 |  | fast_cold | 0.70875 | 0.86607 | met on the schematic |
-| Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.467 | V | fast_cold freq=2400000000.0 | 3.3418 | 4.467 | met on the schematic |
-| DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 97.477 | mW | tt freq=2250000000.0 | 91.686 | 97.477 | met on the schematic |
-| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -31.921 | dB | slow_hot | -32.683 | -31.921 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.158 | dB | tt freq=2400000000.0 | 15.158 | 15.158 | met on the schematic |
-| Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.762 | dB | slow_hot freq=2400000000.0 | 13.762 | 16.177 | met on the schematic |
-| Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.059 | dBm | tt freq=2400000000.0 sample 4 | 15.059 | 15.277 | met on the schematic |
-| PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 32.755 | % | tt freq=2400000000.0 sample 9 | 32.755 | 33.042 | met on the schematic |
-| Enable to power-stage idle current within 10% of its final value | at most 1000 | 254.86 | ns | slow_cold | 139.28 | 254.86 | met on the schematic |
-| Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 260.02 | ns | slow_cold sample 4 | 247.02 | 260.02 | met on the schematic |
-| Model against transistors on output 1 dB compression point | at most 0.5 | 0.060983 | dB | slow_cold | 0.0032408 | 0.060983 | met on the schematic |
-| PAE at saturation at 2.4 GHz, typical corner | at least 40 | 32.929 | % | tt freq=2400000000.0 | 32.929 | 32.929 | missed on the schematic (stretch) |
-| Saturated output at 2.0 and 2.8 GHz | at least 13 | 12.132 | dBm | slow_cold freq=2800000000.0 | 12.132 | 15.453 | missed on the schematic (stretch) |
-| CCF gamma of the drain load at f0, intrinsic plane, typical | at most 0.2 | 0.18115 |  | tt freq=2100000000.0 | 0.033595 | 0.18115 | met on the schematic |
-| CCF gamma of the drain load at f0, intrinsic plane, every corner | at most 0.25 | 0.1987 |  | slow_cold freq=2700000000.0 | 0.00044847 | 0.1987 | met on the schematic |
-| Second-harmonic load magnitude, intrinsic plane | at most 14 | 23.021 | ohm | fast_cold freq=2100000000.0 | 4.2346 | 23.021 | missed on the schematic |
-| Third-harmonic load magnitude, intrinsic plane | at least 60 | 30.086 | ohm | fast_cold freq=2100000000.0 | 30.086 | 90.658 | missed on the schematic |
+| Saturated output into 50 ohm at 2.4 GHz, extracted core | at least 13 | 13.975 | dBm | slow_hot freq=2400000000.0 | 13.975 | 16.311 | met on the schematic |
+| PAE at saturation, 2.1 to 2.7 GHz, extracted core | at least 30 | 30.541 | % | tt freq=2700000000.0 | 30.541 | 33.283 | met on the schematic |
+| PAE at saturation at 2.4 GHz at every corner, extracted core | at least 22 | 30.645 | % | slow_hot freq=2400000000.0 | 30.645 | 35.755 | met on the schematic |
+| Rollett K, minimum over 0.1 to 8 GHz at quiescent bias | at least 1 | 1.2497 |  | slow_cold | 1.2497 | 2.0455 | met on the schematic |
+| Rollett \|Delta\|, maximum over 0.1 to 8 GHz at quiescent bias | at most 1 | 0.8641 |  | fast_cold | 0.70394 | 0.8641 | met on the schematic |
+| Peak drain-source voltage of the power device at saturation, 2.1 to 2.7 GHz | at most 5 | 4.5499 | V | fast_cold freq=2100000000.0 | 3.461 | 4.5499 | met on the schematic |
+| DC power of driver, power stage and bias at saturation, 2.1 to 2.7 GHz | at most 110 | 100.44 | mW | tt freq=2250000000.0 | 94.856 | 100.44 | met on the schematic |
+| EVM, 64-QAM with RRC 0.35 shaping at 4 dBm average output, from the model | at most -25 | -31.543 | dB | slow_cold | -37.305 | -31.543 | met on the schematic |
+| Power gain at the rated drive at 2.4 GHz, typical corner | at least 13 | 15.318 | dB | tt freq=2400000000.0 | 15.318 | 15.318 | met on the schematic |
+| Power gain at the rated drive at 2.4 GHz, every corner | at least 13 | 13.978 | dB | slow_hot freq=2400000000.0 | 13.978 | 16.314 | met on the schematic |
+| Saturated output at 2.4 GHz over ten mismatch samples | at least 13 | 15.255 | dBm | tt freq=2400000000.0 sample 4 | 15.255 | 15.404 | met on the schematic |
+| PAE at saturation at 2.4 GHz over ten mismatch samples | at least 30 | 33.099 | % | tt freq=2400000000.0 sample 5 | 33.099 | 33.432 | met on the schematic |
+| Enable to power-stage idle current within 10% of its final value | at most 1000 | 233.55 | ns | slow_hot | 131.78 | 233.55 | met on the schematic |
+| Start-up after enable over ten mismatch samples at the slow cold corner | at most 1000 | 228.01 | ns | slow_cold sample 8 | 218.69 | 228.01 | met on the schematic |
+| Model against transistors on output 1 dB compression point | at most 0.5 | 0.055096 | dB | slow_cold | 0.0097553 | 0.055096 | met on the schematic |
+| PAE at saturation at 2.4 GHz, typical corner | at least 40 | 33.283 | % | tt freq=2400000000.0 | 33.283 | 33.283 | missed on the schematic (stretch) |
+| Saturated output at 2.0 and 2.8 GHz | at least 13 | 12.938 | dBm | slow_hot freq=2800000000.0 | 12.938 | 15.648 | missed on the schematic (stretch) |
+| CCF gamma of the drain load at f0, intrinsic plane, typical | at most 0.2 | 0.16071 |  | tt freq=2100000000.0 | 0.01598 | 0.16071 | met on the schematic |
+| CCF gamma of the drain load at f0, intrinsic plane, every corner | at most 0.25 | 0.2206 |  | slow_cold freq=2700000000.0 | 0.0076837 | 0.2206 | met on the schematic |
+| Second-harmonic load magnitude, intrinsic plane | at most 14 | 22.61 | ohm | fast_cold freq=2100000000.0 | 4.2293 | 22.61 | missed on the schematic |
+| Third-harmonic load magnitude, intrinsic plane | at least 60 | 31.139 | ohm | fast_cold freq=2100000000.0 | 31.139 | 87.846 | missed on the schematic |
+| Saturated output into 50 ohm at 2.1, 2.4 and 2.7 GHz, extracted core | at least 13 | 13.289 | dBm | slow_hot freq=2700000000.0 | 13.289 | 16.311 | met on the schematic |
 | Quality factor of the coil model at 2.4 GHz | at least 9.9, at most 10.1 | 9.9998 |  | tt | 9.9998 | 9.9998 | met on the schematic |
 | DC resistance of the coil model against its 2.4 GHz ESR | at most 5 | 2 | % | tt | 2 | 2 | met on the schematic |
-| Real part of the admittance into the power-stage gate, 0.1 to 8 GHz | at least 0 | 1.0484 | mS | fast_cold | 1.0484 | 1.4137 | met on the schematic |
-| Peak drain-source voltage of the driver device at the rated drive | at most 2.2 | 2.1433 | V | tt freq=2100000000.0 | 1.4547 | 2.1433 | met on the schematic |
-| Peak drain-source voltage of the driver device over ten mismatch samples | at most 2.2 | 2.1555 | V | tt freq=2400000000.0 sample 10 | 2.0329 | 2.1555 | met on the schematic |
-| Peak gate-drain voltage of the driver device at the rated drive | at most 2.2 | 1.7414 | V | slow_hot freq=2100000000.0 | 1.242 | 1.7414 | met on the schematic |
-| Peak drain-source voltage of the power device at +3 dBm input | at most 5 | 4.4671 | V | fast_cold freq=2400000000.0 pin_dbm=3 | 4.3804 | 4.4671 | met on the schematic |
-| Peak drain-source voltage of the driver device at +3 dBm input | at most 2.2 | 2.0617 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.8003 | 2.0617 | met on the schematic |
-| Peak gate-drain voltage of the driver device at +3 dBm input | at most 2.2 | 1.9654 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.6285 | 1.9654 | met on the schematic |
-| Compression at the rated drive, 2.4 GHz, defines saturation | at least 2 | 7.1776 | dB | tt freq=2400000000.0 | 7.1776 | 7.1776 | met on the schematic |
-| Output change between the last two windows of ten periods | at most 0.05 | 0.0067765 | dB | fast_cold freq=2400000000.0 | 0.0017286 | 0.0067765 | met on the schematic |
-| Peak drain current of the power device at the rated drive | at most 150 | 97.224 | mA | fast_cold freq=2400000000.0 | 63.841 | 97.224 | met on the schematic |
-| DC current of the power stage at the rated drive | at most 50 | 32.478 | mA | fast_cold freq=2400000000.0 | 22.784 | 32.478 | met on the schematic |
+| Real part of the admittance into the power-stage gate, 0.1 to 8 GHz | at least 0 | 0.61053 | mS | fast_cold | 0.61053 | 1.5609 | met on the schematic |
+| Peak drain-source voltage of the driver device at the rated drive | at most 2.2 | 2.1542 | V | tt freq=2100000000.0 | 1.5503 | 2.1542 | met on the schematic |
+| Peak drain-source voltage of the driver device over ten mismatch samples | at most 2.2 | 2.1345 | V | tt freq=2400000000.0 sample 10 | 2.0383 | 2.1345 | met on the schematic |
+| Peak gate-drain voltage of the driver device at the rated drive | at most 2.2 | 1.7535 | V | slow_hot freq=2100000000.0 | 1.2246 | 1.7535 | met on the schematic |
+| Peak drain-source voltage of the power device at +3 dBm input | at most 5 | 4.5111 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 4.444 | 4.5111 | met on the schematic |
+| Peak drain-source voltage of the driver device at +3 dBm input | at most 2.2 | 2.0741 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.8074 | 2.0741 | met on the schematic |
+| Peak gate-drain voltage of the driver device at +3 dBm input | at most 2.2 | 1.9804 | V | fast_cold freq=2100000000.0 pin_dbm=3 | 1.5734 | 1.9804 | met on the schematic |
+| Compression at the rated drive, 2.4 GHz, defines saturation | at least 2 | 6.8798 | dB | tt freq=2400000000.0 | 6.8798 | 6.8798 | met on the schematic |
+| Output change between the last two windows of ten periods | at most 0.05 | 0.0037394 | dB | fast_cold freq=2400000000.0 | 0.00084876 | 0.0037394 | met on the schematic |
+| Peak drain current of the power device at the rated drive | at most 150 | 97.011 | mA | fast_cold freq=2400000000.0 | 68.802 | 97.011 | met on the schematic |
+| DC current of the power stage at the rated drive | at most 50 | 33.658 | mA | fast_cold freq=2400000000.0 | 24.405 | 33.658 | met on the schematic |
 | Average output of the EVM signal, 4 dBm unless the model saturates below it | at least 3.99 | 4 | dBm | tt | 4 | 4 | met on the schematic |
-| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -10.855 | dBm | slow_hot | -12.422 | -10.855 | met on the schematic |
-| Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 169.71 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 149.21 | 169.71 | met on the schematic |
-| Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 101.34 | ns | slow_cold | 0 | 101.34 | met on the schematic |
+| Peak available input of the EVM signal, within the rated +3 dBm | at most 3 | -11.025 | dBm | slow_hot | -12.481 | -11.025 | met on the schematic |
+| Start-up after enable, fast devices at 85 C, both ends of both supplies | at most 1000 | 164.62 | ns | fast_cold temp=85 vdd=1.62 vdd_pa=1.9 | 146.54 | 164.62 | met on the schematic |
+| Idle current settled after a 1 us supply ramp with EN tied high | at most 1000 | 66.386 | ns | slow_cold | 0 | 66.386 | met on the schematic |
 | Idle current settled after a 100 us supply ramp with EN tied high | at most 1000 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Output at quiescent bias after enable, no oscillation | at most -60 | -142.12 | dBm | slow_hot | -166.99 | -142.12 | met on the schematic |
-| Peak driver drain-source voltage through the enable edge at +3 dBm | at most 2.2 | 2.0714 | V | tt | 1.4813 | 2.0714 | met on the schematic |
-| Peak power-device drain-source voltage through the enable edge at +3 dBm | at most 5 | 4.5483 | V | fast_cold | 3.4149 | 4.5483 | met on the schematic |
-| VDD current over the last ten periods, 250 ns after the enable edge | at least 10 | 12.869 | mA | slow_cold | 12.869 | 20.745 | met on the schematic |
-| EN falling to a supply current under 10 uA, averaged over carrier periods, at +3 dBm | at most 300 | 65.833 | ns | slow_hot | 29.583 | 65.833 | met on the schematic |
-| Supply current with EN low | at most 10 | 0.0079516 | uA | slow_hot | 0.00045974 | 0.0079516 | met on the schematic (stretch) |
+| Output at quiescent bias after enable, no oscillation | at most -60 | -149.23 | dBm | slow_hot | -166.99 | -149.23 | met on the schematic |
+| Peak driver drain-source voltage through the enable edge at +3 dBm | at most 2.2 | 2.0751 | V | tt | 1.5936 | 2.0751 | met on the schematic |
+| Peak power-device drain-source voltage through the enable edge at +3 dBm | at most 5 | 4.6026 | V | fast_cold | 3.5912 | 4.6026 | met on the schematic |
+| VDD current over the last ten periods, 250 ns after the enable edge | at least 10 | 14.301 | mA | slow_cold | 14.301 | 20.96 | met on the schematic |
+| EN falling to a supply current under 10 uA, averaged over carrier periods, at +3 dBm | at most 300 | 75 | ns | slow_hot | 30.417 | 75 | met on the schematic |
+| Supply current with EN low | at most 10 | 0.0080037 | uA | slow_hot | 0.00048952 | 0.0080037 | met on the schematic (stretch) |
 
 ## Use
 
