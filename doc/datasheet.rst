@@ -116,8 +116,11 @@ bias            VBD hold         0.8 pF with 67 kohm         cap_mim_m3_1 20 x 2
                                                              60 um
 ==============  ===============  ==========================  ==========================================
 
-Every testbench feeds VDD_PA through a 1 nH, 0.1 ohm package lead, and the
-damper holds the lead's ringing against the 42 pF bypass. VDD is fed
+Every testbench but the network, power stage and driver gain testbenches
+feeds VDD_PA through a 1 nH, 0.1 ohm package lead, and the damper holds
+the lead's ringing against the 42 pF bypass. The power-stage copies that
+the carrier and stability testbenches hold as fixtures (the drain
+capacitance and the gate admittance) are fed without it. VDD is fed
 without a lead; a lead on VDD was not simulated. The driver's supply node
 VDRV has 10.8 pF to VSS inside the drawn driver. The transceiver must give
 RFIN a 50 ohm source and RFOUT a 50 ohm load; other loads were not run.
@@ -184,9 +187,10 @@ section 11) on the commit named in its title.
 
 .. image:: drive.png
 
-The gain falls steadily from the smallest drive, so the output 1 dB
-compression point (dotted, 9.88 dBm) lies about 5.4 dB below the saturated
-output at tt.
+The gain falls steadily from the smallest drive, so the output at which
+the gain is 1 dB below its value at -20 dBm input (dotted, 9.88 dBm),
+where the gain is already below its small-signal value, lies about 5.4 dB
+below the saturated output at tt.
 
 6.2 Output and PAE against frequency
 ------------------------------------
@@ -207,10 +211,10 @@ The figure shows the drain voltage and the intrinsic drain current
 (rebuilt from its f0, 2f0 and 3f0 content, Cds de-embedded) over two
 periods at 2.1, 2.4 and 2.7 GHz, tt, at the rated drive. Gamma moves from
 +0.16 at 2.1 GHz through +0.02 at 2.4 GHz to -0.12 at 2.7 GHz (network
-table of section 8), so these are the ends and the centre of its range at
-tt. Under drive the carrier's own de-embedded loads give gamma of +0.18,
-+0.03 and -0.11 (table below). The figure and the table are made by
-``make waveforms`` from three carrier runs, extracted.
+table of section 8, gate open, no lead), so these are the ends and the
+centre of its range at tt. Under drive the carrier's own de-embedded loads
+give gamma of +0.18, +0.03 and -0.11 (table below). The figure and the
+table are made by ``make waveforms`` from three carrier runs, extracted.
 
 .. image:: drain_waveforms.png
 
@@ -279,7 +283,8 @@ that the generator draws for its fingers, and mult equals m.
 Ld with Cds forms the parallel resonance near 2f0 (Ld = 1/(4 w0^2 Cds)
 as a start), and L2 with C2 is series-resonant at 2f0. Ld is tuned on the
 drain capacitance of the drawn power stage, 0.594 pF at tt (0.548 to
-0.671 pF over the corners, power stage testbench, extracted), against
+0.671 pF over the corners, power stage testbench with the gate open,
+extracted), against
 0.43 pF on the schematic. It is 2.5 nH, above the 1.9 nH that the formula
 gives for Cds alone, set first by sweeps of the network testbench on the
 drawn cell and then by the band's shape (section 12.3): 0.1 nH more moves
@@ -292,11 +297,21 @@ and a series 1.5 pF and 2.05 nH section to RFOUT. The series L-C section
 falls in reactance with frequency and cancels most of the tank's
 susceptance slope, so abs(gamma) stays within 0.161 at tt and 0.221 at
 every corner over the band (network testbench, run of section 5,
-extracted).
+extracted) on that fixture. With the device's gate held at AC ground and
+the lead in place, abs(gamma) at tt exceeds 0.2 at 2.1 GHz (0.221), and
+at slow_cold, 2.7 GHz it reaches 0.261, above the 0.25 of every corner,
+where the drain peaks at 3.5 V; fast_cold reads 0.230 (an AC run of the
+network testbench with the power-stage copy's gate on 1 uF to VSS and
+VDD_PA fed through its lead, made outside the project's testbenches on
+the tree of commit 4910eeb). That device's Im(Y22)/w is 0.60 to 0.63 pF
+at every corner and frequency, and abs(Z3) at fast_cold, 2.1 GHz is
+27.5 ohm there.
 
 The network testbench gives the loads seen by the intrinsic drain current,
-with the device's drain capacitance from its operating point across the
-network. Its figures from the run of section 5 are listed below.
+with the susceptance at f0 of a power-stage copy whose gate is held only
+through Rg, placed across the network as one capacitance, and with VDD_PA
+fed without its lead. Its figures from the run of section 5 are listed
+below.
 
 .. include:: tables/network.rst
 
@@ -460,10 +475,11 @@ the testbench.
 
 The output 1 dB compression point is taken on the transistors' steps and
 on the model's curve (0.01 dB grid) over the same sweep, each referred to
-the gain at the lowest drive, and row model_op1db compares them. The model
-is fitted to the same sweep that it is compared with, so the row measures
-how well the law follows the transistors between and at the steps, not a
-prediction at another condition.
+the gain at the lowest drive, which lies below the small-signal gain, so
+these points lie above the usual OP1dB, and row model_op1db compares them.
+The model is fitted to the same sweep that it is compared with, so the row
+measures how well the law follows the transistors between and at the
+steps, not a prediction at another condition.
 
 EVM is taken through the model with 4096 64-QAM symbols from a generator
 seeded with 2024, root-raised-cosine shaping with roll-off 0.35 at 8
@@ -1099,7 +1115,7 @@ and why.
   about 30 GHz to 2.4 GHz, a factor of 12.5, so the product of each
   resonator's L and C grows about 156 times. The drain capacitance does
   not scale with it: the thick-oxide device of the needed width has
-  0.55 to 0.67 pF of extracted Cds, so Ld comes to 2.5 nH (1.9 nH from
+  0.55 to 0.67 pF of extracted Cds (gate open), so Ld comes to 2.5 nH (1.9 nH from
   Ld = 1/(4 w0^2 Cds) alone, the rest set by network sweeps and the
   band's shape), and
   L2 = 1.85 nH with C2 = 0.59 pF (m = C2/Cds = 0.99 at tt) forms the 2f0
@@ -1124,7 +1140,8 @@ and why.
   limit of about 1.35 VDD. Here the limit is the 5.0 V peak drain-source
   voltage at fast_cold, the corner of highest supply (2.3 V). A CCF
   waveform's peak grows with abs(gamma), so abs(gamma) is held to 0.25 at
-  every corner and 0.2 at tt. The peak reaches 4.55 V at fast_cold (section 5).
+  every corner and 0.2 at tt on the network testbench (section 8). The
+  peak reaches 4.55 V at fast_cold (section 5).
 * The neutralization transformer is left out. The coils are lumped,
   uncoupled parts, and at 2.4 GHz the device's Cgd can be held by a 201 ohm gate bias resistor, which damps the device's own negative
   input conductance near 1.3 to 1.5 GHz, and a series gate stopper of

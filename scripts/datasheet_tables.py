@@ -147,7 +147,7 @@ def model_table(spec):
                      f"{f['fit_gain_rms_db']:.3f}", f"{f['fit_phase_rms_deg']:.3f}",
                      f"{f['evm_pin_avg_dbm']:.1f}", f"{f['evm_pin_peak_dbm']:.1f}",
                      f"{f['evm_db']:.1f}"])
-    header = ["Corner", "Gain SS (dB)", "OP1dB (dBm)", "Model (dBm)", "Error (dB)",
+    header = ["Corner", "Gain SS (dB)", "OP1dB re -20 dBm (dBm)", "Model (dBm)", "Error (dB)",
               "Fit (dB rms)", "Fit (deg rms)", "Pin avg (dBm)", "Pin peak (dBm)", "EVM (dB)"]
     return simple_table(header, rows)
 

@@ -54,7 +54,8 @@ def main(run, png):
     right.legend(fontsize=7)
 
     figure.suptitle(f"2.4 GHz, tt: model bench sweep, extracted power stage and driver, "
-                    f"rest schematic (commit {commit()}); OP1dB {op1db:.2f} dBm dotted",
+                    f"rest schematic (commit {commit()}); 1 dB below the gain at -20 dBm: "
+                    f"{op1db:.2f} dBm, dotted",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(png, dpi=100)

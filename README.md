@@ -5,8 +5,9 @@ for the transmitter of a low-power SKY130 transceiver. It takes a carrier
 from a 50 ohm source at RFIN and drives 50 ohm at RFOUT from 2.1 to 2.7 GHz.
 The drain sees a series-parallel harmonic-tuned load: Ld resonates with the
 power device's drain capacitance at 2f0, and L2 with C2 forms a series
-resonance at 2f0, so the load is inductive at f0, low at 2f0 and high near
-3f0. The design ports the load of the 25 to 35 GHz neutralized CCF PA of
+resonance at 2f0, so the load at f0 is inductive in the lower part of the
+band and capacitive toward 2.7 GHz, low at 2f0, and high near 3f0 at the
+band centre. The design ports the load of the 25 to 35 GHz neutralized CCF PA of
 Ali et al. (IEEE TCAS-I, 2019, section III.A) from 65 nm at 30 GHz to
 SKY130 at 2.4 GHz, without its neutralization transformer. A memoryless
 behavioural model of its AM-AM and AM-PM, fitted at each corner to a drive
