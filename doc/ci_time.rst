@@ -1,4 +1,4 @@
-.. Timed runs of .ci/run, each on a clean clone with an empty HOME. The last two ran side by side on a third machine, every earlier one alone.
+.. Timed runs of .ci/run, each on a clean clone with an empty HOME. The runs of 80a47aa and 4910eeb ran side by side on a third machine, every other one alone.
 
 =======  ==============================================================  ===========  =========
 Commit   Change against the run above                                    Wall         CPU (min)
@@ -14,4 +14,5 @@ e64043d  documents, comments and the band search's runner                22 min 
 03a2d97  edge figures through post.py, documents                         11 min 27 s  71
 80a47aa  documents; third machine, side by side with the run below       15 min 4 s   56
 4910eeb  row psat_band, diffusion core resistor, idle, input coil        15 min 8 s   57
+4bf59a4  documents and comments; alone on the third machine              7 min 1 s    42
 =======  ==============================================================  ===========  =========

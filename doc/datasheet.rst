@@ -1197,7 +1197,9 @@ same run (SIGNOFF PASS each). It ran side by side with CI on a clean clone
 of commit 80a47aa, the design before the band-edge work, on one 8-core
 machine: 15 min 8 s of wall time and 56.5 min of CPU against 15 min 4 s
 and 55.8 min, so the new row and the mended circuit cost about 1% more
-CPU. The loss table (section 12.4), the buses' resistance runs (section
+CPU. CI on commit 4bf59a4, which differs from 4910eeb in comments and
+documents only, gave the same table in 7 min 1 s and 42 min of CPU, alone
+on the same machine. The loss table (section 12.4), the buses' resistance runs (section
 13) and the typical curves (section 6) were made by their make targets on
 the tree of commit 4910eeb, and the coil law bracket (section 12.2) and
 the crossings (section 14) on the tree just before it; both trees differed
